@@ -1,0 +1,1 @@
+"""Measurements of the barmeta converter: spectra, codes and the latch time constant."""
