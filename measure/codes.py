@@ -44,7 +44,7 @@ def code_errors(codes, inputs):
         raise ValueError(f"{codes.size} codes for {inputs.size} inputs")
     if np.any((codes < 0) | (codes > 2**BITS - 1) | (codes != np.round(codes))):
         raise ValueError("a code is not a whole number from 0 to 255")
-    return codes - ideal_code(inputs)
+    return (codes - ideal_code(inputs)).astype(int)
 
 
 def worst_error(codes, inputs):

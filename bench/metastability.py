@@ -1,0 +1,161 @@
+"""Metastability bench: the whole converter at the comparator's MSB trip point.
+
+The differential input is bisected on the sign of outp - outn read just before CLKC falls in
+the MSB cycle; each search run stops after that cycle. Then one whole frame is converted at
+the trip and one at +1 LSB. Figures: bracket_uv, flag_at_trip, bits_in_frame, code_error_lsb
+and flag_at_1lsb, with forced[6:0] of the trip frame printed beside them.
+"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.codes import LSB
+from measure.frames import read_log
+from measure.wrdata import read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 100e-9 / 12
+RAMP = 10e-9                         # supplies and inputs ramp from zero: with them up the operating point does not converge
+RELEASE = 4 * PERIOD - 2e-9
+FIRST = 4 * PERIOD                   # the counter leaves its reset value on this rising edge
+MSB_CYCLE = FIRST + 3 * PERIOD
+SIGN_AT = MSB_CYCLE + PERIOD / 2 - 0.2e-9
+FRAME_END = FIRST + 11 * PERIOD + 3e-9
+SEARCH_STEPS = 5                     # each step splits the bracket in four
+START_BRACKET = LSB                  # from -1 LSB to +1 LSB
+LINES = [f"sw{side}{bit}" for bit in range(6, -1, -1) for side in "pn"]
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?$", re.I | re.M)
+
+directory = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+vref = float(os.environ["SIGNOFF_VREF"])
+common_mode = vref / 2
+
+
+def deck(name, vdiff, stop, saved):
+    folder = directory / name
+    folder.mkdir(exist_ok=True)
+    (folder / "control.vvp").unlink(missing_ok=True)
+    (folder / "control.vvp").symlink_to(ROOT / "build/rtl/frame_log.vvp")
+    fixture = (ROOT / "bench/converter.inc").read_text()
+    fixture = fixture.replace("$ROOT/build/rtl/frame_log.vvp", "./control.vvp")
+    fixture = fixture.replace("../spice/barmeta_core.spice", str(ROOT / "spice/barmeta_core.spice"))
+    (folder / "converter.inc").write_text(fixture)
+    lines = [
+        f"* metastability run {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".param period={PERIOD!r} release={RELEASE!r}",
+        f"vdda vdda 0 pwl(0 0 {RAMP!r} {{vdd}})",
+        f"vref_src vref_src 0 pwl(0 0 {RAMP!r} {{vref}})",
+        "rref vref_src vref 50",
+        f"vinp_src vinp_src 0 pwl(0 0 {RAMP!r} {common_mode + vdiff / 2!r})",
+        f"vinn_src vinn_src 0 pwl(0 0 {RAMP!r} {common_mode - vdiff / 2!r})",
+        "rinp vinp_src vinp 50",
+        "rinn vinn_src vinn 50",
+        ".include converter.inc",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saved)}",
+        f"tran 20p {stop!r}",
+        f"wrdata waves.txt {' '.join(saved)}",
+        ".endc",
+        ".end",
+    ]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def simulate(name, vdiff, stop, saved):
+    folder = deck(name, vdiff, stop, saved)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
+        sys.exit(f"ngspice failed in {folder}; see run.log")
+    return folder
+
+
+def latch_sign(vdiff, name):
+    folder = simulate(name, vdiff, SIGN_AT + 0.1e-9, ["v(xcore.outp)", "v(xcore.outn)"])
+    table = read_table(folder / "waves.txt", ["v(xcore.outp)", "v(xcore.outn)"])
+    times = table["time"]
+    difference = np.interp(SIGN_AT, times, table["v(xcore.outp)"] - table["v(xcore.outn)"])
+    if abs(difference) < 0.5 * vdd:
+        sys.exit(f"the latch had not decided {SIGN_AT * 1e9:.2f} ns into the run at {vdiff * 1e6:.2f} uV ({folder})")
+    return difference > 0
+
+
+def search():
+    low, high = -START_BRACKET, START_BRACKET
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        if latch_sign(low, "search_low") or not latch_sign(high, "search_high"):
+            sys.exit("the MSB trip point is not within 1 LSB of zero")
+        for step in range(SEARCH_STEPS):
+            points = [low + (high - low) * share for share in (0.25, 0.5, 0.75)]
+            signs = list(pool.map(latch_sign, points, [f"search_{step}_{index}" for index in range(3)]))
+            edges = [low, *points, high]
+            first = [False, *signs, True].index(True)
+            low, high = edges[first - 1], edges[first]
+            print(f"step {step}: trip between {low * 1e6:+.2f} and {high * 1e6:+.2f} uV")
+    return low, high
+
+
+def frame(name, vdiff):
+    saved = ["v(done)", "v(valid)", *(f"v({line})" for line in LINES)]
+    folder = simulate(name, vdiff, FRAME_END, saved)
+    frames, edges = read_log(folder / "frames.log")
+    return frames, edges, read_table(folder / "waves.txt", saved)
+
+
+def crossings(times, values, level):
+    above = values > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return times[index] + (level - values[index]) / (values[index + 1] - values[index]) * (times[index + 1] - times[index])
+
+
+def completed(table, frames):
+    """Decisions whose DAC lines reach 10% of a rail within 0.5 ns of DONE, none unknown; 0 without valid."""
+    times = table["time"]
+    valid_rises = crossings(times, table["v(valid)"], vdd / 2)
+    output_cycle = FIRST + 11 * PERIOD
+    if not any(abs(rise - output_cycle) < PERIOD / 2 for rise in valid_rises) or len(frames) != 1:
+        return 0
+    count = 0
+    for rise in crossings(times, table["v(done)"], vdd / 2):
+        decision = int(round((rise - MSB_CYCLE) / PERIOD - 0.25))
+        if not 0 <= decision <= 7:
+            continue
+        levels = {line: np.interp(rise + 0.5e-9, times, table[f"v({line})"]) for line in LINES}
+        railed = all(value < 0.1 * vdd or value > 0.9 * vdd for value in levels.values())
+        if decision < 7:
+            bit = 6 - decision
+            moved = sorted([levels[f"swp{bit}"] < 0.1 * vdd, levels[f"swn{bit}"] < 0.1 * vdd])
+            railed = railed and moved == [False, True]
+        count += railed
+    return count
+
+
+low, high = search()
+trip = (low + high) / 2
+trip_frames, _, trip_waves = frame("trip", trip)
+quiet_frames, _, _ = frame("one_lsb", trip + LSB)
+if len(trip_frames) != 1 or len(quiet_frames) != 1:
+    sys.exit("a frame gave no output cycle")
+trip_frame, quiet_frame = trip_frames[0], quiet_frames[0]
+
+print(f"trip point {trip * 1e6:+.2f} uV; trip frame code {trip_frame.code}, forced {trip_frame.forced:08b}")
+print(f"+1 LSB frame code {quiet_frame.code}, forced {quiet_frame.forced:08b}")
+print(f"bracket_uv = {(high - low) * 1e6:.4f}")
+print(f"flag_at_trip = {trip_frame.forced >> 7 & 1}")
+print(f"bits_in_frame = {completed(trip_waves, trip_frames)}")
+print(f"code_error_lsb = {min(abs(trip_frame.code - 127), abs(trip_frame.code - 128))}")
+print(f"flag_at_1lsb = {quiet_frame.forced >> 7 & 1}")
+print(f"trip_forced_low_bits = {trip_frame.forced & 0x7f}")

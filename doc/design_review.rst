@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work from the requirements and the plan alone, and
+reviewed again later from the same documents. Each finding below was worked as a concrete
+case. The table keeps the failing case, its severity, the fix, and the bench or run that
+covers it. A run that is not built yet is named as pending, and stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A replica preamp inside the deadline, biased from a supply, does not follow the real
+       preamp, whose integration time moves 3 to 6 times between the MSB and the LSB common
+       mode. Set for the LSB, the MSB at ss_cold finishes 5 to 11 tau after DL, so MSB
+       residues below about 60 mV are forced and a level at code 120.5 converts 7.5 LSB off.
+     - Serious
+     - The deadline chain starts from the comparator's own preamp outputs (prep, pren)
+       crossing the latch's threshold, so only the latch and the capture are replicated.
+     - tau bench at the MSB and LSB common modes; metastability and convert benches at every
+       corner; the crossing fast and hot at 1.08 V is pending (crossings).
+   * - R2
+     - A standard-cell mux and flop clocked by DL spend 5 to 8 tau of the window, varying by
+       corner, so at typical only residues above about 250 mV are captured.
+     - Serious
+     - The detector captures READY and the decision in a transistor latch on DL, beside the
+       latch. sar_ctrl loads the held result on DONE, about 0.4 ns later.
+     - deadline block bench (resolving residue at DL); metastability bench at every corner.
+       The extracted capture is pending (layout-detector).
+   * - R3
+     - With a fixed default bit, a search on the code converges on the edge of the forced
+       zone, about 0.4 mV from the trip point, while the bracket still reads below 20 uV.
+     - Serious
+     - The search bisects on the sign of outp - outn read just before CLKC falls in the MSB
+       cycle, and each search run stops after that cycle.
+     - metastability bench (bracket_uv).
+   * - R4
+     - Residues not measured from the trip point bend the fit. A -100 uV offset makes
+       residues of 1.1 mV and 110 uV and halves the fitted tau, so a 100 ps latch passes.
+     - Serious
+     - The trip point is found first at each corner and temperature, residues of 1 mV,
+       100 uV and 10 uV are applied from it, and a fit whose points are off one line fails.
+     - tau bench; tests/test_tau.py (a trip point 100 uV off halves the fit and bends the line).
+   * - R5
+     - If reset holds the converter in tracking, the boost capacitors are empty at the first
+       tracking phase and a near-full-scale level converts near mid-code. DONE-clocked flops
+       with a synchronous reset stay unknown because DONE does not toggle in reset.
+     - Serious
+     - Reset into hold (trk low, clkc low, every sw high), release after a stated hold, start
+       with tracking, and reset every DONE-clocked flop asynchronously.
+     - convert bench (startup_error_lsb, first frame at code 250 after the supply ramp) at
+       every corner; the frame test of sar_ctrl checks the hold state and no unknown output in
+       reset. The logic bench's reset row is pending.
+   * - R6
+     - A plain operating point with CLKC high leaves the pair without current, so .noise
+       reads nonsense, and the noise of the last decisions (common mode near 0 V) is 1.5 to 2
+       times that of the MSB.
+     - Serious
+     - A constructed operating point at the start of evaluation, output noise referred
+       through the preamp's gain over 1/(2 t_int), at common modes 0.45, 0.225, 0.11 and
+       0.03 V, worst printed.
+     - comp_noise bench.
+   * - R7
+     - A full scale short by 1% clips a full-scale tone and costs about 4 dB of SNDR.
+     - Serious
+     - The terminal unit absorbs the top-plate parasitic so that full scale is 1.80 to
+       1.81 Vppd at every corner, and the model's tone runs at -0.5 dBFS.
+     - convert bench (outer code centres 1 and 254); the model bench is pending.
+   * - R8
+     - trk falling on the edge that raises the first CLKC lets the MSB integrate a moving
+       input for 0.2 to 0.6 ns.
+     - Minor
+     - Tracking ends on the falling edge of CLK before the first decision.
+     - sar_ctrl (tracking register on the falling edge); the tone bench is pending.
+   * - R9
+     - Averaging power over the supply ramp adds the charging of the decoupling.
+     - Minor
+     - VDDA and VREF power is averaged over whole frames after the first.
+     - convert bench (power_uw).
+   * - R10
+     - bits_in_frame counted register writes, which happen at every DL whatever the
+       comparator does.
+     - Minor
+     - Count the decisions whose DAC lines reach 10% of a rail within 0.5 ns of DONE with no
+       unknown from a bridge, give 0 unless valid rises in the output cycle, and print
+       forced[6:0] of the trip frame.
+     - metastability bench (bits_in_frame, trip_forced_low_bits).

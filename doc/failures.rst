@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and its fix. Figures are from schematic
+runs in ngspice at the corner named.
+
+Comparator
+----------
+
+**A CMOS latch at its metastable point regenerated with a tau near 190 ps at ss_cold.**
+At ss, 1.08 V and -40 C both device types have a threshold near 0.6 V at L = 0.13 um, so a
+cross-coupled inverter pair whose metastable point sits near vdd/2 regenerates in weak
+inversion. Fix: cross NMOS at L = 0.3 um, whose threshold is lower (reverse short-channel
+effect), wide cross devices for the most metastable current against the node capacitance.
+The tau bench now gives 55 ps at ss_cold on the schematic.
+
+**A latch enabled at a fixed delay after clkc decided on its own mismatch.** The large cross
+pair needed for tau is unstable as soon as its tail is on, and with the tail switched by a
+clock delay it regenerated before the preamp had any gain. A 5 mV offset on one cross NMOS
+moved the trip point by 21 mV, and offset sigma was about 17 mV. Fix: the latch tail is
+enabled by a start gate (two series PMOS stacks on prep and pren) that trips as soon as
+either preamp output leaves its reset level. The same 5 mV now moves the trip point by 3.4 mV.
+
+**Decisions were inverted at ss_cold when the latch was enabled late.** An enable that
+fired at the NMOS threshold came after the PMOS pull-ups on the latch nodes had turned off,
+because at ss, 1.08 V and -40 C the two thresholds add up to about vdd, and the pull-ups'
+gate-drain feedthrough then set the sign. Fix: the PMOS-stack start gate, which trips early,
+and a slower preamp.
+
+**The preamp was too fast at the LSB common mode.** A wide tail drove the pair deep into
+strong inversion with its gates near 0 V, which cut both the preamp gain and the enable
+window: offset sigma was 11.8 mV at 0.03 V against 3.7 mV at 0.45 V. Fix: a 0.6 um tail, a
+12 um pair and 4 fF integration capacitors.
+
+**The first netlist's junction areas did not follow the kit's rule.** Its ng = 2 devices had
+perimeters that did not match the kit formula (6.68 um where the rule gives 9.36 um). Fix:
+every device now carries the areas of the kit's own rule.
+
+**The noise bench stalled.** The 1e9 H inductors that hold the preamp outputs for .noise
+gave "Timestep too small" in the transient that measures the integration time. Fix: they are
+altered to 1 nH for the transient and back for .noise.
+
+Deadline and detector
+---------------------
+
+**A start gate copied from a latch node fired before the latch.** Once the comparator had
+its own latch enable, a gate built like a latch node fired with prep at only 0.07 V and DL
+came far too early. Fix: the start gate is a half-size copy of the comparator's latch enable.
+
+**An inverter chain of long devices did not track tau.** tau grew 2.25 times from tt to
+ss_cold while an inverter stage at L = 0.25 um grew 1.44 times, and the residue that
+resolves at DL spread 14 times over the corners. A replica latch with a built-in imbalance
+tracked better but had a delay sigma of 33 ps from mismatch, about 1.4 tau. Fix: minimum
+length stages, started from the enable copy.
+
+**The first capture was slow and could hold a mid-rail level.** A READY NAND with a series
+stack lagged the latch by about 120 ps, and a transparent latch with a weak keeper then held
+a mid-rail level past DONE. Fix: one precharged capture node per side, pulled down only while
+its output is high, the other low, and DL low, with a light hold loop.
+
+**The low-threshold inverters of the ready gate were not low.** At L = 0.13 um they switched
+at 0.54 V, about the latch outputs' metastable level. Fix: NMOS at L = 0.3 um and a 1 um long
+PMOS, switching at 0.29 to 0.41 V over the corners.
+
+**Unequal loading appeared as an offset of the deadline.** Stack order and a bit load on one
+side made 7 ps between positive and negative residues. Fix: swapped-order stacks and a dummy
+gate on the other side.
+
+Sampler and CDAC
+----------------
+
+**Tracking left 0.66 mV of the previous sample at ss_cold.** The bottom-plate PMOS drivers are
+in the tracking loop, since the input charges the array against VREF through them. Fix: PMOS
+drivers twice the width of the NMOS; 28 uV is left now.
+
+**VREF kept 0.94 mV of error 5.4 ns after the MSB-1 step at ss_cold.** A slow mode through the
+other bits' PMOS drivers and the MSB NMOS. Fix: larger drivers and 4 pF of decoupling a side,
+which leaves 0.05 mV.
+
+**A 10 um switch drooped 0.35 mV in hold at ff_hot.** Subthreshold current at Vgs = 0 is
+1.4 nA/um at 85 C, and a longer channel leaks more (4.4 times from 0.13 to 0.25 um). Two
+switches in series did not help, because charge injection kicked the middle node to -80 mV at
+hold entry and its recharge took 0.2 to 0.35 mV off the top plate. Fix: a single 6 um switch,
+with the drivers and the boost capacitor sized to recover tracking and linearity.
+
+**SFDR at ss_cold fell to 72.9 dB with a 250 fF boost capacitor,** because the boost was only
+0.95 V. Fix: 600 fF, which gives 82.3 dB.
+
+**The pass PMOS saw 2.1 V across its oxide** while its gate was driven from the trk buffer.
+Fix: its gate follows the boost capacitor's bottom plate in tracking.
+
+**The gate-discharge cascode floated to about 0.5 V in tracking,** which put 1.6 V across it.
+Fix: its source is held at vdd in tracking.
+
+Benches
+-------
+
+**Each rising clock edge counted twice in the co-simulated logic.** An ADC bridge with
+distinct low and high thresholds passes 0, unknown, 1 across an edge, and Verilog takes both
+0 to x and x to 1 as rising edges, so the frame counter ran at twice the rate. Fix: the
+bridges into the logic switch at vdd/2, with no unknown band.
+
+**A co-simulated Icarus run cannot be repeated in one ngspice session;** a second tran hangs.
+Fix: every search that needs the logic (the metastability bench) runs each step as its own
+ngspice process.
