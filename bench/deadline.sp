@@ -197,7 +197,7 @@ while search lt 3
   alterparam vcm = $&cm
   alterparam trip = $&offset
   let lo = 20u
-  let hi = 7.03m
+  let hi = 20m
   let step = 0
   while step lt 14
     if step eq 0

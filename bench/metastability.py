@@ -109,7 +109,7 @@ def search():
 
 
 def frame(name, vdiff):
-    saved = ["v(done)", "v(valid)", *(f"v({line})" for line in LINES)]
+    saved = ["v(clkc)", "v(xcore.outp)", "v(xcore.outn)", "v(dl)", "v(rdy)", "v(done)", "v(valid)", *(f"v({line})" for line in LINES)]
     folder = simulate(name, vdiff, FRAME_END, saved)
     frames, edges = read_log(folder / "frames.log")
     return frames, edges, read_table(folder / "waves.txt", saved)

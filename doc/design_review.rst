@@ -94,3 +94,55 @@ First review
        unknown from a bridge, give 0 unless valid rises in the output cycle, and print
        forced[6:0] of the trip frame.
      - metastability bench (bits_in_frame, trip_forced_low_bits).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A deadline that waits for both preamp outputs never fires with a full-scale input: at
+       1.08 V the PMOS whose gate is at 0.9 V stays off, so its output never reaches the
+       latch's threshold, DL and DONE never come and valid rises with a wrong code.
+     - Serious
+     - The latch enable and its half-size copy in the deadline are two series PMOS stacks on
+       prep and pren, so either output rising fires them. At small residues both outputs
+       cross together and the placement is unchanged.
+     - Rows deadline_full_scale and deadline_full_scale_neg (DL after CLKC with a full-scale
+       input of each sign, at most 2 ns) at every corner.
+   * - S2
+     - With a 10 fF unit the top-plate parasitic (comparator gate, switch junction, wiring of
+       128 units) exceeds one unit, so even without a terminal capacitor full scale is short
+       and codes near each end are about 2 LSB off.
+     - Serious
+     - A 40 fF unit, chosen before the sampler, drivers and decoupling were sized. The
+       estimated parasitic is about 30 fF with the comparator's gate, and the terminal
+       capacitor (5.7 fF) puts full scale at 1.804 to 1.806 Vppd at the three corners in the
+       CDAC's own runs.
+     - convert bench, whose held levels include codes 1 and 254, at every corner.
+   * - S3
+     - Mismatch between the deadline's start gate and the latch enable moves DL by several
+       picoseconds a millivolt, and the meta rows run without mismatch, so an early DL could
+       flag residues above 1 LSB unseen.
+     - Serious
+     - The deadline's start gate is a scaled copy of the latch enable, with the same devices
+       and the same weak pull-down, so their thresholds share their cause. The residue that
+       just resolves by DL is measured over mismatch samples at every corner.
+     - Row placement_mismatch (deadline bench, 4 samples at each corner, 20 uV to 7.03 mV).
+       The measurement at each decision inside the model bench is pending (model-placement).
+   * - S4
+     - A model that leaves out the sampler's distortion reports SNDR about 0.6 dB too high
+       when the sampler just meets 60 dB SFDR, so the 47 dB row can pass while the
+       requirement is missed.
+     - Serious
+     - The model will take the sampler's error, with its dependence on input frequency,
+       fitted from the sampler run at the same corner, applied to its input samples before
+       the first decision.
+     - Pending (model); the sampler bench already gives 82 to 93 dB SFDR on the schematic.

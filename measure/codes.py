@@ -52,3 +52,25 @@ def worst_error(codes, inputs):
     errors = code_errors(codes, inputs)
     index = int(np.argmax(np.abs(errors)))
     return float(abs(errors[index])), index
+
+
+def residues(code, vdiff):
+    """Differential residue before each of the eight decisions, MSB first, along the path that
+    the code's own bits took: after decision j < 7 the higher side drops 2**(6 - j) LSB."""
+    if not 0 <= code <= 2**BITS - 1 or code != int(code):
+        raise ValueError("a code is not a whole number from 0 to 255")
+    vdiff = float(record([vdiff], "input", least=1)[0])
+    found, level = [], vdiff
+    for decision in range(BITS):
+        found.append(level)
+        bit = int(code) >> (BITS - 1 - decision) & 1
+        if decision < BITS - 1:
+            level -= (1 if bit else -1) * 2 ** (BITS - 2 - decision) * LSB
+    return np.array(found)
+
+
+def forced_residue(code, forced, vdiff):
+    """Largest absolute residue among the forced decisions of a frame, in volts (0 if none)."""
+    levels = np.abs(residues(code, vdiff))
+    chosen = [levels[decision] for decision in range(BITS) if int(forced) >> (BITS - 1 - decision) & 1]
+    return max(chosen, default=0.0)

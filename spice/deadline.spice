@@ -35,8 +35,8 @@ x4 s3 s4 vdd vss deadline_stage
 x5 s4 s5 vdd vss deadline_stage
 
 * DL driver, narrower than a stage: its width trims the placement in steps of a few ps
-xdl_n dl s5 vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xdl_p dl s5 vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xdl_n dl s5 vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xdl_p dl s5 vdd vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 * wire to the detector (estimate)
 cw_dl dl vss 1f
 

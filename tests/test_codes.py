@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.codes import LSB, code_centre, code_errors, from_bits, ideal_code, worst_error
+from measure.codes import LSB, code_centre, code_errors, forced_residue, from_bits, ideal_code, residues, worst_error
 
 
 def test_lsb_is_7_03_mv():
@@ -48,3 +48,28 @@ def test_bad_inputs_fail(codes, inputs):
 def test_bad_bits_fail():
     with pytest.raises(ValueError):
         from_bits([[1, 0, 2, 0, 0, 0, 0, 0]])
+
+
+def test_residues_follow_the_monotonic_path():
+    # half an LSB above zero: MSB 1, then -63.5 LSB, and the last residue is -0.5 LSB
+    levels = residues(128, 0.5 * LSB) / LSB
+    assert levels[0] == pytest.approx(0.5) and levels[1] == pytest.approx(-63.5) and levels[7] == pytest.approx(-0.5)
+
+
+def test_forced_residue_picks_the_forced_decision():
+    # code 2 at the centre of code 1: decision 6 sees -0.5 LSB and, after the wrong 1, the LSB sees -1.5
+    vin = code_centre(1)
+    assert forced_residue(2, 0b00000010, vin) / LSB == pytest.approx(0.5)
+    assert forced_residue(2, 0b00000001, vin) / LSB == pytest.approx(1.5)
+    assert forced_residue(2, 0, vin) == 0.0
+
+
+@pytest.mark.parametrize("order", [(0b10000000, 0b00000001), (0b00000001, 0b10000000)])
+def test_forced_residue_takes_the_larger_in_either_order(order):
+    vin = code_centre(128)
+    assert forced_residue(128, order[0] | order[1], vin) / LSB == pytest.approx(0.5)
+
+
+def test_residues_reject_a_bad_code():
+    with pytest.raises(ValueError):
+        residues(256, 0.0)
