@@ -12,8 +12,8 @@ vref_src vref_src 0 pwl(0 0 {ramp} {vref})
 rref vref_src vref 50
 
 * held levels through 50 ohm, typed out by bench/convert_levels.py
-vinp_src vinp_src 0 pwl(0.0000n 0.880664 159.3333n 0.880664 159.4333n 0.005273 259.3333n 0.005273 259.4333n 0.061523 359.3333n 0.061523 359.4333n 0.117773 459.3333n 0.117773 459.4333n 0.177539 559.3333n 0.177539 559.4333n 0.233789 659.3333n 0.233789 659.4333n 0.290039 759.3333n 0.290039 759.4333n 0.349805 859.3333n 0.349805 859.4333n 0.406055 959.3333n 0.406055 959.4333n 0.448242 1059.3333n 0.448242 1059.4333n 0.451758 1159.3333n 0.451758 1159.4333n 0.493945 1259.3333n 0.493945 1259.4333n 0.550195 1359.3333n 0.550195 1359.4333n 0.609961 1459.3333n 0.609961 1459.4333n 0.666211 1559.3333n 0.666211 1559.4333n 0.722461 1659.3333n 0.722461 1659.4333n 0.782227 1759.3333n 0.782227 1759.4333n 0.838477 1859.3333n 0.838477 1859.4333n 0.894727)
-vinn_src vinn_src 0 pwl(0.0000n 0.019336 159.3333n 0.019336 159.4333n 0.894727 259.3333n 0.894727 259.4333n 0.838477 359.3333n 0.838477 359.4333n 0.782227 459.3333n 0.782227 459.4333n 0.722461 559.3333n 0.722461 559.4333n 0.666211 659.3333n 0.666211 659.4333n 0.609961 759.3333n 0.609961 759.4333n 0.550195 859.3333n 0.550195 859.4333n 0.493945 959.3333n 0.493945 959.4333n 0.451758 1059.3333n 0.451758 1059.4333n 0.448242 1159.3333n 0.448242 1159.4333n 0.406055 1259.3333n 0.406055 1259.4333n 0.349805 1359.3333n 0.349805 1359.4333n 0.290039 1459.3333n 0.290039 1459.4333n 0.233789 1559.3333n 0.233789 1559.4333n 0.177539 1659.3333n 0.177539 1659.4333n 0.117773 1759.3333n 0.117773 1759.4333n 0.061523 1859.3333n 0.061523 1859.4333n 0.005273)
+vinp_src vinp_src 0 pwl(0n 0 20.0000n 0.880664 159.3333n 0.880664 159.4333n 0.005273 259.3333n 0.005273 259.4333n 0.061523 359.3333n 0.061523 359.4333n 0.117773 459.3333n 0.117773 459.4333n 0.177539 559.3333n 0.177539 559.4333n 0.233789 659.3333n 0.233789 659.4333n 0.290039 759.3333n 0.290039 759.4333n 0.349805 859.3333n 0.349805 859.4333n 0.406055 959.3333n 0.406055 959.4333n 0.448242 1059.3333n 0.448242 1059.4333n 0.451758 1159.3333n 0.451758 1159.4333n 0.493945 1259.3333n 0.493945 1259.4333n 0.550195 1359.3333n 0.550195 1359.4333n 0.609961 1459.3333n 0.609961 1459.4333n 0.666211 1559.3333n 0.666211 1559.4333n 0.722461 1659.3333n 0.722461 1659.4333n 0.782227 1759.3333n 0.782227 1759.4333n 0.838477 1859.3333n 0.838477 1859.4333n 0.894727)
+vinn_src vinn_src 0 pwl(0n 0 20.0000n 0.019336 159.3333n 0.019336 159.4333n 0.894727 259.3333n 0.894727 259.4333n 0.838477 359.3333n 0.838477 359.4333n 0.782227 459.3333n 0.782227 459.4333n 0.722461 559.3333n 0.722461 559.4333n 0.666211 659.3333n 0.666211 659.4333n 0.609961 759.3333n 0.609961 759.4333n 0.550195 859.3333n 0.550195 859.4333n 0.493945 959.3333n 0.493945 959.4333n 0.451758 1059.3333n 0.451758 1059.4333n 0.448242 1159.3333n 0.448242 1159.4333n 0.406055 1259.3333n 0.406055 1259.4333n 0.349805 1359.3333n 0.349805 1359.4333n 0.290039 1459.3333n 0.290039 1459.4333n 0.233789 1559.3333n 0.233789 1559.4333n 0.177539 1659.3333n 0.177539 1659.4333n 0.117773 1759.3333n 0.117773 1759.4333n 0.061523 1859.3333n 0.061523 1859.4333n 0.005273)
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 

@@ -8,6 +8,7 @@ import sys
 # the first frame comes straight after the supply ramp and reset, near full scale
 CODES = [250, 1, 17, 33, 50, 66, 82, 99, 115, 127, 128, 140, 156, 173, 189, 205, 222, 238, 254]
 PERIOD = 100e-9 / 12
+RAMP = 20e-9
 FIRST_FRAME = 8 * PERIOD
 FRAME = 12 * PERIOD
 LSB = 1.8 / 256
@@ -27,8 +28,9 @@ def changes():
 
 
 def pwl(sign):
-    points = " ".join(f"{time * 1e9:.4f}n {0.45 + sign * value / 2:.6f}" for time, value in changes())
-    return f"pwl({points})"
+    """Each input ramps from zero with the supplies, so the operating point is the trivial one."""
+    points = " ".join(f"{max(time, RAMP) * 1e9:.4f}n {0.45 + sign * value / 2:.6f}" for time, value in changes())
+    return f"pwl(0n 0 {points})"
 
 
 if __name__ == "__main__":

@@ -18,11 +18,12 @@ rclk clk clkc 50
 
 xcomp inp inn clkc outp outn prep pren vdd 0 comparator
 
-* deadline and detector inputs, estimated until those blocks are in
-cdl_p prep 0 3f
-cdl_n pren 0 3f
-cdt_p outp 0 2f
-cdt_n outn 0 2f
+* the comparator's own loads: deadline and detector, which drive the logic pins
+xdl prep pren clkc dl done vdd 0 deadline
+xdet outp outn dl clkc rdy bit vdd 0 detector
+cw_done done 0 5f
+cw_rdy rdy 0 3f
+cw_bit bit 0 3f
 
 .control
 set num_threads=1

@@ -2,14 +2,16 @@ barmeta sampler: both samplers on their CDACs, 64 held samples of a full-scale t
 
 .param vdd=1.2 vref=0.9
 
-* supplies and reference
-vdda vdda 0 {vdd}
-vref_src vref_src 0 {vref}
+* supplies and reference, ramped from zero so that the operating point is the trivial one
+vdda vdda 0 pwl(0 0 5n {vdd})
+vref_src vref_src 0 pwl(0 0 5n {vref})
 rref vref_src vref 50
 
 * 4.84375 MHz, 31 cycles in 64 frames, 0.45 V +- 0.45 V a side
-vinp_src vinp_src 0 sin(0.45 0.45 4.84375meg 0 0 0)
-vinn_src vinn_src 0 sin(0.45 -0.45 4.84375meg 0 0 0)
+* The common mode ramps up with the supplies; each sine starts at zero.
+vcm_src cm_src 0 pwl(0 0 5n 0.45)
+vinp_src vinp_src cm_src sin(0 0.45 4.84375meg 0 0 0)
+vinn_src vinn_src cm_src sin(0 -0.45 4.84375meg 0 0 0)
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
@@ -23,9 +25,8 @@ xsn vinn topn trk vdda 0 sampler
 xdp topp vdda vdda vdda vdda vdda vdda vdda vref vdda 0 cdac
 xdn topn vdda vdda vdda vdda vdda vdda vdda vref vdda 0 cdac
 
-* comparator input load, estimate
-cload_p topp 0 6f
-cload_n topn 0 6f
+* the comparator on the top plates, held in reset
+xcmp topp topn 0 outp outn prep pren vdda 0 comparator
 
 .control
 set num_threads=1

@@ -122,11 +122,15 @@ foreach cm 0.45 0.03
   let worstps = worst*1e12
   echo "decision times at 1 mV, 100 uV and 10 uV: $&t1 $&t2 $&t3 ps"
   echo "tau_fit_deviation_ps = $&worstps"
+  * Points off one line give no tau: nan fails the row as a circuit that did not do what
+  * the bench measures, where an error would read as a broken bench.
   if tau <= 0 | worst > 0.1*tau
-    echo "error: decision times at vcm=$cm are not on one line against ln(residue)"
-    quit 1
+    echo "tau_line = 0"
+    echo "tau_ps = nan"
+  else
+    echo "tau_line = 1"
+    echo "tau_ps = $&taups"
   end
-  echo "tau_ps = $&taups"
 end
 .endc
 .end
