@@ -122,10 +122,11 @@ Second review
        128 units) exceeds one unit, so even without a terminal capacitor full scale is short
        and codes near each end are about 2 LSB off.
      - Serious
-     - A 40 fF unit, chosen before the sampler, drivers and decoupling were sized. The
-       estimated parasitic is about 30 fF with the comparator's gate, and the terminal
-       capacitor (5.7 fF) puts full scale at 1.804 to 1.806 Vppd at the three corners in the
-       CDAC's own runs.
+     - A 40 fF unit, chosen before the sampler, drivers and decoupling were sized. In the
+       CDAC's own runs, with 6 fF standing for the comparator's gate, the parasitic was 20 fF
+       and the 5.7 fF terminal capacitor put full scale at 1.804 to 1.806 Vppd at the three
+       corners. The comparator's gate came out at 10 to 14 fF, which by the same formula
+       moves full scale to about 1.801 Vppd at ff_hot, inside the window (computed, not run).
      - convert bench, whose held levels include codes 1 and 254, at every corner.
    * - S3
      - Mismatch between the deadline's start gate and the latch enable moves DL by several

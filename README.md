@@ -10,24 +10,26 @@ flagged, so a flagged residue is always below 1 LSB and the DAC never sees a mid
 ## Design
 
 ```
-            trk                          swp[6:0]              clkc
-             |                              |                    |
- vinp --50R--[sampler]--topp--------+--[cdac p]--vref    +-------+--------+
-                                    |                    |                |
-                                    +--inp[comparator]outp,outn--[detector]--rdy, bit--+
-                                    +--inn     |  prep, pren         ^ dl              |
- vinn --50R--[sampler]--topn--------+          +------[deadline]-----+--done----+      |
-             |                      |                                           |      |
-            trk                 [cdac n]--vref                                  v      v
-                                    |                                       [sar_ctrl, sg13g2_stdcell]
-                                 swn[6:0]                                   clk rst_n -> code, valid,
-                                                                            flag, forced[7:0]
+                 trk                  swp[6:0]
+                  |                      |
+  vinp -50R-> [sampler] --topp--+--> [cdac p] <-- vref -50R-
+                                |
+                                +--inp                 outp,outn
+                                   [comparator] ------------------> [detector] --rdy, bit--+
+                                +--inn   | prep,pren                   ^ dl                 |
+                                |        +-------> [deadline] --dl-----+                    |
+  vinn -50R-> [sampler] --topn--+--> [cdac n] <-- vref   |                                  |
+                  |                      |               +--done------------------------+   |
+                 trk                  swn[6:0]                                          v   v
+                                                          clk, rst_n -->  [sar_ctrl, sg13g2_stdcell]
+                                                                          --> trk, clkc, swp, swn,
+                                                                              code, valid, flag, forced
 ```
 
 The input is sampled on the top plates of the two CDAC halves by a bootstrapped NMOS switch on
-each side, with every bottom plate at VREF (0.9 V). The MSB is decided on the sampled input;
-after each later decision the higher side drops one capacitor to ground, largest first
-(monotonic switching), so the comparator's input common mode falls from 0.45 V towards 0 V
+each side, with every bottom plate at VREF (0.9 V). The MSB is decided on the sampled input.
+After each later decision the higher side drops one capacitor to ground, largest first
+(monotonic switching), and the comparator's input common mode falls from 0.45 V towards 0 V
 during a conversion. The comparator is a PMOS-input integrating preamp into a double-tail
 latch whose tail is enabled as soon as either preamp output leaves its reset level. The
 deadline copies that enable, runs an inverter chain loaded like the latch nodes and gives DL
@@ -60,7 +62,49 @@ and the output in cycle 11, where `valid` is high.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from the CI run of
+`signoff run signoff/barmeta.toml` on a clean clone. The rows marked extracted in the
+specification are met so far only on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Comparator noise, .noise estimate, worst of four common modes | 1.2 mV rms | 0.32 | 0.25 | 0.38 | comp_noise |
+| Latch tau (ss, 1.08 V, at -40 C and 85 C) | 60 ps | | 55.2 and 45.6 | | tau |
+| Bracket of the MSB trip point | 20 uV | 13.7 | 13.7 | 13.7 | metastability |
+| Flag at the trip point | 1 | 1 | 1 | 1 | metastability |
+| Decisions completed in the trip frame | 8 | 8 | 8 | 8 | metastability |
+| Code error at the trip point | 1 LSB | 0 | 0 | 0 | metastability |
+| Flag at +1 LSB | 0 | 0 | 0 | 0 | metastability |
+| Sampler SFDR, 4.84375 MHz, 64 held samples | 60 dB | 91.3 | 82.1 | 93.5 | sampler |
+| Code error over 19 held levels (codes 1 to 254) | 1 LSB | 0 | 0 | 1 | convert |
+| Code error of the first frame after the supply ramp | 1 LSB | 0 | 0 | 0 | convert |
+| Analog supply and reference power | 120 uW | 73.6 | | | convert |
+| Offset sigma, 30 mismatch samples (stretch) | 3 mV | 2.55 | | | offset |
+| SNDR on the model, agreement, logic bench, flow | | pending | | | not built yet |
+
+The project's own rows on the deadline, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DL after CLKC, MSB common mode | 2 ns | 0.68 | 1.05 | 0.50 |
+| DL after CLKC, full-scale input of either sign | 2 ns | 0.63 | 0.93 | 0.47 |
+| Residue that just resolves by DL, MSB | 0.02 to 7.03 mV | 0.13 | 0.51 | 0.41 |
+| Residue that just resolves by DL, LSB common mode | 0.02 to 7.03 mV | 0.17 | 0.47 | 3.68 |
+| The same at the MSB over 4 mismatch samples | 0.02 to 7.03 mV | 0.07 to 0.18 | 0.32 to 0.73 | 0.24 to 0.50 |
+| Largest residue of a forced decision in the convert bench | 1 LSB | none forced | none forced | 0.5 |
+
+At ff_hot the last decisions, with the comparator's input common mode near 0 V, resolve only
+residues above about 3.7 mV, because the preamp's gain falls there while the deadline follows
+the latch enable. A code centre leaves the LSB decision 0.5 LSB (3.5 mV), so at ff_hot that
+decision is often forced, which is where the 1 LSB code errors of that corner come from. The
+convert runs at ss_cold and ff_hot drew 63 uW and 90 uW (schematic, `signoff sim`), for
+information; the power row is set at tt.
+
+The plot below is the MSB cycle of the trip frame at tt (metastability bench, schematic): the
+latch is still near its metastable point when DL rises, rdy stays low, and the MSB is forced.
+
+![MSB decision at the trip point](doc/trip_point.png)
 
 ## Use
 
