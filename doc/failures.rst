@@ -66,6 +66,14 @@ PMOS, switching at 0.29 to 0.41 V over the corners.
 side made 7 ps between positive and negative residues. Fix: swapped-order stacks and a dummy
 gate on the other side.
 
+**At ff_hot the LSB decision resolved nothing below 7.1 mV by DL.** With the comparator's
+input common mode near 0 V the preamp runs in strong inversion and its gain falls, while the
+deadline follows the latch enable and cannot see the gain, so the first deadline flagged
+residues above 1 LSB there (deadline bench, LSB common mode). Fix: the DL driver was narrowed
+from 0.4 um to 0.25 um, which moves DL later by about one step of the trim at every corner.
+The LSB residue at ff_hot is now 3.7 mV, and the MSB residue at tt 0.13 mV. The LSB decision
+at a code centre (0.5 LSB) is still often forced at ff_hot, which costs 1 LSB there.
+
 Sampler and CDAC
 ----------------
 
@@ -99,6 +107,17 @@ Benches
 distinct low and high thresholds passes 0, unknown, 1 across an edge, and Verilog takes both
 0 to x and x to 1 as rising edges, so the frame counter ran at twice the rate. Fix: the
 bridges into the logic switch at vdd/2, with no unknown band.
+
+**The operating point failed with the supplies up.** With the supplies and inputs at their
+final values at time zero, gmin and source stepping failed and ngspice fell back to a
+transient operating point, which may leave a latch or a boost capacitor anywhere. Fix: every
+whole-converter and sampler bench ramps its supplies and inputs from zero, where the
+operating point is the trivial one.
+
+**A planted latch fault read as a broken bench.** With the cross NMOS at minimum length the
+tau bench's three decision times fell off one line at ss_cold, and the bench stopped with an
+error, which signoff counts as a bench that could not run, not as a missed row. Fix: points off
+one line print tau_ps as nan, so the row is missed as not measured, and the fault is caught.
 
 **A co-simulated Icarus run cannot be repeated in one ngspice session;** a second tran hangs.
 Fix: every search that needs the logic (the metastability bench) runs each step as its own
