@@ -5,17 +5,18 @@ Run it to type out the input sources of the deck: python3 bench/convert_levels.p
 
 import sys
 
+from measure.codes import code_centre
+
 # the first frame comes straight after the supply ramp and reset, near full scale
 CODES = [250, 1, 17, 33, 50, 66, 82, 99, 115, 127, 128, 140, 156, 173, 189, 205, 222, 238, 254]
 PERIOD = 100e-9 / 12
 RAMP = 20e-9
 FIRST_FRAME = 8 * PERIOD
 FRAME = 12 * PERIOD
-LSB = 1.8 / 256
 
 
 def level(code):
-    return (code - 127.5) * LSB
+    return float(code_centre(code))
 
 
 def changes():

@@ -44,8 +44,10 @@ def deck(name, vdiff, stop, saved):
     (folder / "control.vvp").unlink(missing_ok=True)
     (folder / "control.vvp").symlink_to(ROOT / "build/rtl/frame_log.vvp")
     fixture = (ROOT / "bench/converter.inc").read_text()
-    fixture = fixture.replace("$ROOT/build/rtl/frame_log.vvp", "./control.vvp")
-    fixture = fixture.replace("../spice/barmeta_core.spice", str(ROOT / "spice/barmeta_core.spice"))
+    for old, new in (("$ROOT/build/rtl/frame_log.vvp", "./control.vvp"), ("../spice/barmeta_core.spice", str(ROOT / "spice/barmeta_core.spice"))):
+        if old not in fixture:
+            sys.exit(f"bench/converter.inc no longer names {old}, so this bench can't place its runs")
+        fixture = fixture.replace(old, new)
     (folder / "converter.inc").write_text(fixture)
     lines = [
         f"* metastability run {name}",

@@ -123,7 +123,7 @@ Second review
        and codes near each end are about 2 LSB off.
      - Serious
      - A 40 fF unit, chosen before the sampler, drivers and decoupling were sized. In the
-       CDAC's own runs, with 6 fF standing for the comparator's gate, the parasitic was 20 fF
+       CDAC's own schematic runs, with 6 fF standing for the comparator's gate, the parasitic was 20 fF
        and the 5.7 fF terminal capacitor put full scale at 1.804 to 1.806 Vppd at the three
        corners. The comparator's gate came out at 10 to 14 fF, which by the same formula
        moves full scale to about 1.801 Vppd at ff_hot, inside the window (computed, not run).
