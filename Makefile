@@ -10,9 +10,9 @@ SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv rtl test sim signoff clean
+.PHONY: all venv rtl layout layout-rules layout-png test sim signoff crossings clean
 
-all: venv rtl
+all: venv rtl layout
 
 # python environment with the measurement package
 $(VENV)/done: pyproject.toml
@@ -44,6 +44,26 @@ build/rtl/sar_ctrl_tb.vvp: tests/rtl/sar_ctrl_tb.sv rtl/sar_ctrl.sv
 
 rtl: build/rtl/sar_ctrl.vvp build/rtl/frame_log.vvp build/rtl/sar_ctrl_tb.vvp
 
+# drawn cells, from their KLayout scripts
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := comparator deadline detector
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	rm -f $@
+	$(KLAYOUT) -r $< -rd out=$@
+	test -s $@
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn cells
+layout-rules: venv layout
+	$(VENV)/bin/python layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# pictures of the drawn cells for doc/, committed
+layout-png: layout
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+
 # unit tests of the measurements, and the frame test of the conversion control
 test: venv rtl
 	$(VENV)/bin/python -m pytest -q
@@ -55,8 +75,23 @@ sim: venv rtl
 	signoff sim signoff/barmeta.toml convert --corner tt
 	cat build/signoff/barmeta.sim.convert/spec/convert/tt/post.log
 
-signoff: venv rtl
-	signoff run signoff/barmeta.toml
+# each block's shortest bench at the crossings of the ranges, outside CI; every run's output is
+# kept in build/crossings, failures too, and make fails if any run did
+CROSSING_BENCHES := sampler comp_noise tau placement midrail
+CROSSING_CORNERS := ss_cold_low ss_cold_high ff_hot_low ss_bcs ff_wcs
+
+crossings: venv rtl layout
+	@mkdir -p build/crossings
+	rm -f build/crossings/failed
+	for bench in $(CROSSING_BENCHES); do ( for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.txt 2>&1 || echo "$$bench $$corner" >> build/crossings/failed; \
+	done ) & done; wait
+	grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.txt
+	test ! -e build/crossings/failed
+
+signoff: venv rtl layout
+	for config in signoff/barmeta.toml signoff/comparator.toml signoff/deadline.toml signoff/detector.toml; do signoff run $$config; done
 
 clean:
 	rm -rf build

@@ -1,9 +1,8 @@
 barmeta comparator input-referred noise at the start of evaluation (.noise estimate)
+* Run by hand with signoff sim signoff/barmeta.toml comp_noise --corner tt, which supplies the kit's
+* models, the corner's vdd and vref and the cells.
 
-.param vdd=1.2 vref=0.9
 .param vcm=0.45
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -49,22 +48,24 @@ cw_bit_n bit_n 0 3f
 set num_threads=1
 set noaskquit
 
-foreach cm 0.45 0.225 0.11 0.03
+* the common modes of the eight decisions under monotonic switching
+foreach cm 0.45 0.224 0.11 0.055 0.027 0.0128 0.0058 0.0023
   alterparam vcm=$cm
   reset
 
-  * integration time: clkc rising to both preamp outputs at the latch
-  * threshold, taken as mid-supply. The hold inductors are made small for the
-  * transient, where 1e9 H stalls the time step, and large again for .noise.
+  * integration time: clkc rising to the second stage's outputs dn and dp at
+  * mid-supply, where the latch inputs conduct and the preamp has been sampled.
+  * The hold inductors are made small for the transient, where 1e9 H stalls the
+  * time step, and large again for .noise.
   alter lhold_p = 1n
   alter lhold_n = 1n
   tran 2p 4n
   let vmid = v(vdd)[0]/2
   meas tran tclk when v(clkc_t)=vmid rise=1
-  meas tran tp when v(prep_t)=vmid rise=1
-  meas tran tn when v(pren_t)=vmid rise=1
+  meas tran tp when v(xcomp_t.dn)=vmid fall=1
+  meas tran tn when v(xcomp_t.dp)=vmid fall=1
   if tclk < 0 | tp < 0 | tn < 0
-    echo "error: no preamp crossing at vcm=$cm"
+    echo "error: the second stage did not fall at vcm=$cm"
     quit 1
   end
   let tint = (tp + tn)/2 - tclk

@@ -1,8 +1,9 @@
 barmeta convert: held levels at code centres after a supply ramp
+* Run by hand with signoff sim signoff/barmeta.toml convert --corner tt, which supplies the kit's
+* models, the corner's vdd and vref and the cells.
 * Whole converter with the conversion control co-simulated in Icarus. The frame after reset
 * converts a level near full scale (start-up), then one frame for each of the other levels.
 
-.param vdd=1.2 vref=0.9
 .param period={100n/12} ramp=20n
 .param release={8*period-2n}
 
@@ -21,7 +22,7 @@ rinn vinn_src vinn 50
 
 .control
 set num_threads=1
-save vdda vref_src vdda#branch vref_src#branch
+save vdda vref_src vdda#branch vref_src#branch clkc xcore.xcmp.vb
 tran 50p 1970n
 
 * analog power over whole frames after the first
@@ -33,5 +34,14 @@ let power_uw = (pdda_avg + pref_avg)*1e6
 let vdda_uw = pdda_avg*1e6
 let vref_uw = pref_avg*1e6
 print power_uw vdda_uw vref_uw
+
+* comparator bias at the first MSB decision after the supply ramp against the last one's
+let half = v(vdda)[length(v(vdda)) - 1]/2
+meas tran first_msb when v(clkc)=half rise=1
+meas tran last_msb when v(clkc)=half rise=145
+meas tran vb_first find v(xcore.xcmp.vb) at=first_msb
+meas tran vb_last find v(xcore.xcmp.vb) at=last_msb
+let bias_error_mv = abs(vb_first - vb_last)*1e3
+print bias_error_mv
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from convert_levels import CODES, level  # noqa: E402
 
-from measure.codes import LSB, code_errors, forced_residue  # noqa: E402
+from measure.codes import LSB, code_errors, forced_decisions, forced_residue  # noqa: E402
 from measure.frames import read_log  # noqa: E402
 
 frames, _ = read_log(Path(os.environ["SIGNOFF_DIR"]) / "frames.log")
@@ -22,5 +22,6 @@ for expected, frame, error in zip(CODES, frames, errors):
 # a forced decision must have had a residue below 1 LSB
 worst_forced = max(forced_residue(frame.code, frame.forced, level(code)) for frame, code in zip(frames, CODES))
 print(f"forced_residue_lsb = {worst_forced / LSB:.3f}")
+print(f"forced_decisions = {forced_decisions([frame.forced for frame in frames])}")
 print(f"startup_error_lsb = {abs(errors[0])}")
 print(f"code_error_lsb = {max(abs(errors[1:]))}")

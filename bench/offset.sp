@@ -1,9 +1,8 @@
-barmeta comparator offset at the MSB common mode
+barmeta comparator offset at the MSB and LSB common modes
+* Run by hand with signoff sim signoff/barmeta.toml offset --corner tt, which supplies the kit's
+* models, the corner's vdd and vref and the cells.
 
-.param vdd=1.2 vref=0.9
 .param vcm={vref/2} vd=0
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 vdd vdd 0 {vdd}
 
@@ -30,48 +29,87 @@ set num_threads=1
 set noaskquit
 save outp outn
 
-* check the bracket, then bisect to 1 uV on the sign of outp - outn
-* just before clkc falls
-let low = -30e-3
-let high = 30e-3
-alterparam vd = -30e-3
-reset
-tran 5p 4.6n 0 5p
-let diff = v(outp) - v(outn)
-meas tran decision find diff at=4.55n
-if decision > 0
-  echo "error: the trip point is below -30 mV"
-  quit 1
-end
-destroy tran1
+* Loop variables live in the constant plot; vectors made after a tran belong to its plot.
+let cms = vector(2)
+let cms[0] = 0.45
+let cms[1] = 2.3m
+let trips = vector(2)
+let index = 0
+let low = 0
+let high = 0
+let mid = 0
+let cm = 0
+let figure = 0
+let tries = 0
+let sign_low = 0
+let sign_high = 0
 
-alterparam vd = 30e-3
-reset
-tran 5p 4.6n 0 5p
-let diff = v(outp) - v(outn)
-meas tran decision find diff at=4.55n
-if decision < 0
-  echo "error: the trip point is above 30 mV"
-  quit 1
-end
-destroy tran1
+* the first decision (0.45 V) and the last (2.3 mV) under monotonic switching
+while index lt 2
+  let cm = cms[index]
+  alterparam vcm = $&cm
 
-while high - low > 1e-6
-  let mid = (low + high)/2
-  alterparam vd = $&mid
-  reset
-  tran 5p 4.6n 0 5p
-  let diff = v(outp) - v(outn)
-  meas tran decision find diff at=4.55n
-  if decision > 0
-    let high = mid
-  else
-    let low = mid
+  * Check the bracket, then bisect to 20 uV on the sign of outp - outn read 2.5 ns after
+  * clkc rises. The LSB search starts within 6 mV of the MSB trip point, which saves three
+  * steps, and falls back to +-30 mV when the trip point is not there.
+  let low = -30e-3
+  let high = 30e-3
+  if index eq 1
+    let low = trips[0] - 6e-3
+    let high = trips[0] + 6e-3
   end
-  destroy tran1
+  let tries = 0
+  while tries lt 2
+    alterparam vd = $&low
+    reset
+    tran 5p 3.1n 0 5p
+    let diff = v(outp) - v(outn)
+    meas tran decision find diff at=3n
+    let sign_low = decision
+    destroy tran1
+    alterparam vd = $&high
+    reset
+    tran 5p 3.1n 0 5p
+    let diff = v(outp) - v(outn)
+    meas tran decision find diff at=3n
+    let sign_high = decision
+    destroy tran1
+    if sign_low < 0 & sign_high > 0
+      let tries = 2
+    else
+      if low < -29e-3
+        echo "error: the trip point is not within 30 mV at vcm=$&cm"
+        quit 1
+      end
+      let low = -30e-3
+      let high = 30e-3
+      let tries = tries + 1
+    end
+  end
+
+  while high - low > 20e-6
+    let mid = (low + high)/2
+    alterparam vd = $&mid
+    reset
+    tran 5p 3.1n 0 5p
+    let diff = v(outp) - v(outn)
+    meas tran decision find diff at=3n
+    if decision > 0
+      let high = mid
+    else
+      let low = mid
+    end
+    destroy tran1
+  end
+  let trips[index] = (low + high)/2
+  let index = index + 1
 end
 
-let offset = (low + high)/2*1e3
-echo "offset_mv = $&offset"
+let figure = trips[0]*1e3
+echo "offset_mv = $&figure"
+let figure = trips[1]*1e3
+echo "offset_lsb_mv = $&figure"
+let figure = abs(trips[1] - trips[0])*1e3
+echo "shift_mv = $&figure"
 .endc
 .end

@@ -1,6 +1,7 @@
 barmeta sampler: both samplers on their CDACs, 64 held samples of a full-scale tone
+* Run by hand with signoff sim signoff/barmeta.toml sampler --corner tt, which supplies the kit's
+* models, the corner's vdd and vref and the cells.
 
-.param vdd=1.2 vref=0.9
 
 * supplies and reference, ramped from zero so that the operating point is the trivial one
 vdda vdda 0 pwl(0 0 5n {vdd})

@@ -1,9 +1,8 @@
 barmeta comparator latch time constant from decision times near the trip point
+* Run by hand with signoff sim signoff/barmeta.toml tau --corner tt, which supplies the kit's
+* models, the corner's vdd and vref and the cells.
 
-.param vdd=1.2 vref=0.9
 .param vcm=0.45 vd=0
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .options abstol=1e-15 vntol=1e-9 chgtol=1e-18
 
 vdd vdd 0 {vdd}
@@ -32,7 +31,7 @@ set num_threads=1
 set noaskquit
 save outp outn clkc vdd
 
-foreach cm 0.45 0.03
+foreach cm 0.45 0.0023
   alterparam vcm=$cm
 
   * trip point: bisect the differential input on the sign of outp - outn

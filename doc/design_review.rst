@@ -147,3 +147,64 @@ Second review
        fitted from the sampler run at the same corner, applied to its input samples before
        the first decision.
      - Pending (model); the sampler bench already gives 82 to 93 dB SFDR on the schematic.
+
+Review of the first converter as built
+--------------------------------------
+
+The netlists, benches and waveforms of the first converter were read and cases worked on the
+schematic, one corner at a time. Under monotonic switching decision k sees an input common
+mode of about 0.45 x (2^(8-k) - 0.36) / 127.64 V, so the last decision runs at 2.3 mV, where
+every bench then stood at 30 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The trip point moved with the common mode: at ff_hot by +23.3, +2.6, -8.6 and
+       -10.3 mV between 0.45 V and 2.3 mV over four samples. The preamp's tail was a switch,
+       so its current grew as the inputs fell, and the latch was enabled with the pair near
+       triode; the latch's own mismatch then set the last decisions.
+     - Serious
+     - A second comparator: a current-limited tail from a bias, an NMOS second stage that
+       samples the preamp at 0.2 to 0.45 V, where the pair is saturated at every common
+       mode, and a PMOS-input StrongARM latch on the second stage's outputs.
+     - offset bench (offset_mv, offset_lsb_mv, shift_mv) and row offset_shift, 3.5 mV at
+       most in each of 10 mismatch samples at every corner; offset_sigma over 30 samples.
+   * - R12
+     - The residue resolving by DL at ff_hot grew from 0.4 mV at 0.45 V to 4.65 mV at
+       2.3 mV, and 18 of 19 code-centre frames of the convert bench had a forced decision.
+     - Serious
+     - R11's fix, then DL re-placed against the new latch: the deadline's start gate is a
+       scaled copy of the second stage and a weak copy of the latch input, which follows
+       the slow turn-on at the MSB common mode, and seven latch-loaded stages follow.
+     - placement bench, rows placement_{msb,mid,lsb}_{pos,neg} (0.1 to 1.5 mV) nominal
+       and over 10 mismatch samples at every corner; row convert_forced (no forced
+       decision in the convert bench); the crossings (recorded, not gated).
+   * - R13
+     - tau was 55.2 ps at ss_cold, -40 C, with 1.5 fF of estimated wiring per latch node,
+       against the 60 ps row that must hold extracted.
+     - Serious
+     - Not reached. At ss, 1.08 V and -40 C both thresholds lie within 80 mV of the
+       latch's metastable point; over every latch size tried the best was 52.0 ps without
+       wiring (doc/failures.rst). The latch nodes are kept short in the drawn comparator.
+     - tau bench on the extracted comparator, deadline and detector.
+   * - R14
+     - clkc sits at vdd/2 for the first 4.5 ns of the co-simulated benches, while the logic
+       is still unknown.
+     - Minor
+     - Checked: the clock buffers draw 20 to 150 uA while it lasts, nothing is left set
+       once clkc falls, and the next decision is right. The bias decoupling was moved to
+       ground on the way (the bias had followed the supply ramp up).
+     - midrail bench, row midrail_reset at every corner; the reset test of the logic
+       bench is pending.
+
+The second comparator keeps the block's ports and its place in the plan: the preamp
+integrates into a cross-coupled latch, whose inputs are entered through the NMOS stage. The
+deadline keeps its ports; its start gate now copies the second stage. The bias added with
+the tail has no loop, and its start-up is the row bias_startup of the convert bench.

@@ -2,10 +2,92 @@ Design failures
 ===============
 
 Each failure met while designing, with its cause and its fix. Figures are from schematic
-runs in ngspice at the corner named.
+runs in ngspice at the corner named, unless a note says extracted.
 
-Comparator
-----------
+Comparator over the common-mode range
+-------------------------------------
+
+The first comparator (notes further down) had a switch for the preamp's tail. Its current,
+and so the pair's overdrive, grew as the input common mode fell towards 0 V, and at ff_hot
+its start gate fired with the preamp outputs at 0.56 V, within 50 mV of the tail. The pair
+was nearly in triode there and the preamp gain at the enable fell from 5.3 at 0.45 V to
+0.75 at 2.3 mV (design review R11). The second comparator limits the tail current, samples
+the preamp with an NMOS stage at 0.2 to 0.45 V and regenerates in a PMOS-input StrongARM
+latch. These are the failures met on the way.
+
+**A current-limited tail cannot drive the old latch.** With a constant tail current the pair
+stays saturated only while its outputs are below the tail, which at the LSB common mode
+sits at 0.55 to 0.63 V, while the old latch's PMOS inputs needed the outputs near vdd less a
+threshold to turn off. Fix: an NMOS second stage, whose threshold is referred to ground.
+
+**A StrongARM stage driven by the preamp outputs was slow.** NMOS inputs in series under
+the cross-coupled NMOS, gated by prep and pren, decided a 1 mV input 1 to 2.7 ns after clkc,
+with the preamp differential gone (the pair in triode) by then at the LSB common mode.
+NMOS inputs straight onto the latch nodes had to pull 40 fF down by a PMOS threshold first.
+Fix: the NMOS stage discharges small precharged nodes (dn, dp), which enter the latch.
+
+**The tail node started 0.4 ns late.** The pair's source capacitance discharged in reset,
+and at ss_cold the tail current took 0.45 to 0.6 ns to lift it back before the pair
+conducted. With the pair's bulk on the tail the well capacitance made it worse. Fix: bulk at
+vdd, the switch below the current source, and a keep-alive device of a quarter of the bias.
+
+**The tail switch dropped 0.15 V.** Placed below the current source, a 4 um switch sees its
+source at 0.79 V at ss_cold, not at vdd, so it left the current source starved. Fix: 8 um.
+
+**A latch enabled late decided on the gate-drain feedthrough.** A latch whose PMOS tail was
+gated by dn and dp, with dn and dp also releasing its NMOS holds, decided 1 mV inputs the
+wrong way at ss_cold. There vdd less a PMOS threshold (0.52 V) lies below the NMOS
+threshold (0.54 V), so the holds were off before the tail came on and the falling gates'
+coupling into the latch nodes set the sign. A start gate on the preamp outputs through two
+inverters fired after dn and dp had fallen, with the same result at tt.
+
+**The latch's own mismatch set the decision.** A Schinkel latch (nodes reset low by NMOS
+holds on dn and dp, PMOS tail on the clock) took the decision while the holds were still in
+triode: 20 mV on one cross PMOS moved the trip point by 22 mV. Fix: the PMOS-input
+StrongARM, whose inputs on dn and dp carry the whole latch current and start in weak
+inversion. The same 20 mV now moves the trip point by 0.6 to 1.2 mV.
+
+**The preamp gain still fell by half at the LSB common mode.** With the second stage at
+3 um / 0.3 um it sampled late, near the level where the pair leaves saturation: 20 mV on its
+input referred to 3 mV at 0.45 V and 7.8 mV at 2.3 mV at ff_hot. Fix: 6 um / 0.5 um, whose
+lower threshold samples earlier (3.5 and 5.0 mV). 8 um was flatter still, but its gate
+slowed the preamp and added power.
+
+**The deadline's copy tracked the common mode poorly.** With a strong latch-input copy
+(8 um into 1 fF) the residue resolving by DL at ss_cold was 3.8 times larger at 2.3 mV than
+at 0.45 V, because at the MSB common mode dn falls slowly and the latch inputs turn on
+slowly too, which a strong copy does not see. Fix: a 2 um copy into a 1 um gate load; the
+ratio is 1.1 to 1.7 over the corners.
+
+**The bias followed the supply ramp up.** Its decoupling capacitor from vb to vdd carried
+vb to 1.1 V with the supply, and the 6 um long NMOS took 20 ns to pull it back, so the first
+decision after a fast ramp had no tail current (midrail bench, all three corners). Fix: the
+capacitor to ground, where the diode charges vb at once.
+
+**Reset drew 0.6 pJ a decision.** With every reset on one clock edge, the second stage still
+conducted against the dn precharge while prep emptied, and the latch inputs still
+conducted into the latch resets while dn recharged. The comparator drew 113 uW at tt. Fix:
+wider preamp resets, the dn precharge three stages later and the latch reset three stages
+after that. With the smaller latch inputs and second stage below, 56 uW.
+
+**Two ways of speeding up regeneration bent the tau line.** A PMOS switch joining the latch
+inputs' drains once dn or dp had fallen gave decision times of 1328, 1410 and 1434 ps at
+1 mV, 100 uV and 10 uV. Cutting the preamp tail once dn or dp had fallen saved 0.1 pJ a
+decision but gave 1476, 1587 and 1658 ps. Both kick the latch at a fixed time, so the
+decision no longer grows as tau ln(1/r), and the tau bench prints nan. Neither is used.
+
+**tau stays near 52 ps at ss_cold, -40 C.** At ss, 1.08 V and -40 C the NMOS threshold at
+L = 0.3 um (0.41 V) and the PMOS threshold at minimum length (0.56 V) add up to 0.97 V, so
+the metastable point (0.48 V) sits within 80 mV of both. A latch alone with ideal resets
+gave 54 to 100 ps over NMOS lengths of 0.2 to 0.5 um, PMOS lengths of 0.13 to 0.3 um and
+PMOS to NMOS width ratios of 1 to 3, the best 54.3 ps. The PMOS bulk on its source changed
+nothing (the source sits 11 mV below vdd). Wider latch inputs (24 um), wider cross NMOS and
+narrower cross PMOS with four fingers brought the comparator to 52.0 ps without wiring.
+The 40 ps budget is not reached; each fF of wiring on a latch node costs about 0.7 ps.
+
+First comparator
+----------------
+
 
 **A CMOS latch at its metastable point regenerated with a tau near 190 ps at ss_cold.**
 At ss, 1.08 V and -40 C both device types have a threshold near 0.6 V at L = 0.13 um, so a
@@ -102,6 +184,19 @@ Fix: its source is held at vdd in tracking.
 
 Benches
 -------
+
+**Every plain deck ran at 1.2 V at every corner.** Each deck carried its own
+``.param vdd=1.2 vref=0.9`` after the lines that signoff writes, and ngspice keeps the last
+definition, so the ss_cold and ff_hot runs of comp_noise, tau, offset, the deadline bench,
+sampler and convert were at 1.2 V with the corner's process and temperature. Only the
+co-simulated metastability bench, which builds its decks from the header, ran at 1.08 and
+1.32 V. The first converter's ss_cold and ff_hot figures of those benches are therefore not
+figures of the corners they name. Fix: no bench sets vdd or vref, or names the kit's model
+files; signoff supplies both, and each deck says how to run it by hand.
+
+**A mismatch sample failed its operating point.** With the second comparator, sample 3 at
+ss_cold stopped with 'timestep too small' in the transient operating point. Fix:
+``rshunt=1e12`` in the simulator options, 1 pA at 1 V on every node.
 
 **Each rising clock edge counted twice in the co-simulated logic.** An ADC bridge with
 distinct low and high thresholds passes 0, unknown, 1 across an edge, and Verilog takes both

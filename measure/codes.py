@@ -74,3 +74,11 @@ def forced_residue(code, forced, vdiff):
     levels = np.abs(residues(code, vdiff))
     chosen = [levels[decision] for decision in range(BITS) if int(forced) >> (BITS - 1 - decision) & 1]
     return max(chosen, default=0.0)
+
+
+def forced_decisions(words):
+    """Number of forced decisions in frames given by their forced[7:0] words."""
+    words = record(np.atleast_1d(words), "forced words", least=1)
+    if np.any((words < 0) | (words > 2**BITS - 1) | (words != np.round(words))):
+        raise ValueError("a forced word is not a whole number from 0 to 255")
+    return int(sum(bin(int(word)).count("1") for word in words))

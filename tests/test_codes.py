@@ -1,7 +1,17 @@
 import numpy as np
 import pytest
 
-from measure.codes import LSB, code_centre, code_errors, forced_residue, from_bits, ideal_code, residues, worst_error
+from measure.codes import (
+    LSB,
+    code_centre,
+    code_errors,
+    forced_decisions,
+    forced_residue,
+    from_bits,
+    ideal_code,
+    residues,
+    worst_error,
+)
 
 
 def test_lsb_is_7_03_mv():
@@ -73,3 +83,14 @@ def test_forced_residue_takes_the_larger_in_either_order(order):
 def test_residues_reject_a_bad_code():
     with pytest.raises(ValueError):
         residues(256, 0.0)
+
+
+def test_forced_decisions_count_bits_over_frames():
+    assert forced_decisions([0b10000001, 0, 0b00000110, 0xFF]) == 12
+    assert forced_decisions([0]) == 0
+
+
+@pytest.mark.parametrize("words", [[256], [-1], [1.5], []])
+def test_forced_decisions_reject_bad_words(words):
+    with pytest.raises(ValueError):
+        forced_decisions(words)

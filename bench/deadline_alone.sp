@@ -1,0 +1,154 @@
+barmeta deadline alone, three CLKC cycles
+* run by `signoff sim signoff/deadline.toml deadline_alone --corner tt`
+
+vdd vdd 0 {vdd}
+
+* CLKC rises at 0.5 ns, 8.33 ns and 16.66 ns later
+vclkc clkc_s 0 pulse(0 {vdd} 0.5n 100p 100p 4.17n 8.33n)
+rclkc clkc_s clkc 50
+
+* preamp outputs: a 1 ns ramp from 0.2 ns after CLKC, back to 0 as CLKC falls
+* 1: both (a small residue)
+* 2: prep alone (full scale)
+* 3: pren alone (full scale the other way)
+vprep prep_s 0 pwl(0 0
++ 0.7n 0 1.7n {vdd} 4.77n {vdd} 4.87n 0
++ 9.03n 0 10.03n {vdd} 13.1n {vdd} 13.2n 0)
+vpren pren_s 0 pwl(0 0
++ 0.7n 0 1.7n {vdd} 4.77n {vdd} 4.87n 0
++ 17.36n 0 18.36n {vdd} 21.43n {vdd} 21.53n 0)
+rprep prep_s prep 5k
+rpren pren_s pren 5k
+* preamp output capacitance (estimate)
+cprep prep 0 10f
+cpren pren 0 10f
+
+xdeadline prep pren clkc dl done vdd 0 deadline
+
+* detector input (as measured) and a standard-cell input
+cdl dl 0 2.9f
+cdone done 0 3f
+
+.control
+set num_threads=1
+set noaskquit
+save v(clkc) v(prep) v(pren) v(dl) v(done)
+tran 5p 25.4n 0 20p
+
+* A failed meas keeps the value that its vector had, so every vector starts at
+* -9 and anything below -1 afterwards is a missing event.
+let missing = -9
+let vsup = missing
+meas tran vsup find v(clkc) at=3n
+if vsup lt 0.5
+  echo "error: no clock"
+  quit 1
+end
+let half = vsup/2
+let low = 0.1*vsup
+
+let wrong = 0
+let reset = 0
+let cycle = 1
+while cycle le 3
+  let t_rise = missing
+  let t_fall = missing
+  let t_dl = missing
+  let t_dl_fall = missing
+  let t_done = missing
+  let t_done_fall = missing
+  meas tran t_rise when v(clkc)=$&half rise=$&cycle
+  meas tran t_fall when v(clkc)=$&half fall=$&cycle
+  meas tran t_dl when v(dl)=$&half rise=$&cycle
+  meas tran t_dl_fall when v(dl)=$&half fall=$&cycle
+  meas tran t_done when v(done)=$&half rise=$&cycle
+  meas tran t_done_fall when v(done)=$&half fall=$&cycle
+  if t_rise lt -1 or t_fall lt -1
+    echo "error: CLKC edges of cycle $&cycle not found"
+    let wrong = wrong + 4
+  else
+    * DL and DONE low before CLKC rises
+    let t_check = t_rise - 0.1n
+    let dl_at = missing
+    let done_at = missing
+    meas tran dl_at find v(dl) at=$&t_check
+    meas tran done_at find v(done) at=$&t_check
+    if dl_at gt low or dl_at lt -1 or done_at gt low or done_at lt -1
+      echo "wrong: cycle $&cycle dl = $&dl_at, done = $&done_at before CLKC"
+      let wrong = wrong + 1
+    end
+
+    * one DL edge up while CLKC is high, and its fall in reset: a second rise
+    * in the same cycle would put this cycle's fall before CLKC falls
+    if t_dl lt t_rise or t_dl gt t_fall or t_dl_fall lt t_fall
+      echo "wrong: cycle $&cycle dl rises at $&t_dl s and falls at $&t_dl_fall s"
+      let wrong = wrong + 1
+    end
+
+    let done_delay = t_done - t_dl
+    if t_dl lt -1 or t_done lt -1 or done_delay lt 0.2n or done_delay gt 0.8n or t_done_fall lt t_fall
+      echo "wrong: cycle $&cycle done rises at $&t_done s and falls at $&t_done_fall s"
+      let wrong = wrong + 1
+    end
+
+    * both reset 2 ns after CLKC falls, half-way to the next evaluation
+    let t_check = t_fall + 2n
+    let dl_at = missing
+    let done_at = missing
+    meas tran dl_at find v(dl) at=$&t_check
+    meas tran done_at find v(done) at=$&t_check
+    if dl_at gt low or dl_at lt -1 or done_at gt low or done_at lt -1
+      echo "wrong: cycle $&cycle dl = $&dl_at, done = $&done_at at $&t_check s"
+      let wrong = wrong + 1
+    end
+
+    * reset time: CLKC falling to the later of DL and DONE below 0.1*vdd
+    let t_dl_low = missing
+    let t_done_low = missing
+    meas tran t_dl_low when v(dl)=$&low fall=$&cycle
+    meas tran t_done_low when v(done)=$&low fall=$&cycle
+    if t_dl_low lt -1 or t_done_low lt -1
+      echo "wrong: cycle $&cycle dl or done never falls below 0.1*vdd"
+      let wrong = wrong + 1
+    else
+      let t_low = t_done_low
+      if t_dl_low gt t_low
+        let t_low = t_dl_low
+      end
+      let figure = (t_low - t_fall)*1e12
+      if figure gt reset
+        let reset = figure
+      end
+    end
+
+    if cycle eq 1
+      let t_prep = missing
+      meas tran t_prep when v(prep)=0.3 rise=1
+      if t_prep lt -1 or t_dl lt -1 or t_done lt -1
+        echo "error: no prep, DL or DONE edge in the balanced cycle"
+        let wrong = wrong + 1
+      else
+        let figure = (t_dl - t_prep)*1e12
+        echo "dl_after_prep_ps = $&figure"
+        let figure = (t_done - t_dl)*1e12
+        echo "done_after_dl_ps = $&figure"
+      end
+    end
+  end
+  let cycle = cycle + 1
+end
+
+* nothing after the last reset
+let dl_at = missing
+let done_at = missing
+meas tran dl_at find v(dl) at=25.3n
+meas tran done_at find v(done) at=25.3n
+if dl_at gt low or dl_at lt -1 or done_at gt low or done_at lt -1
+  echo "wrong: dl = $&dl_at, done = $&done_at at the end"
+  let wrong = wrong + 1
+end
+
+echo "reset_ps = $&reset"
+echo "wrong_levels = $&wrong"
+.endc
+.end

@@ -1,0 +1,229 @@
+"""Placement of DL against the comparator's decisions, with the deadline and detector loads.
+
+At the first, fourth and last decision's common mode (0.45 V, 55 mV and 2.3 mV) the trip
+point is bisected on the sign of outp - outn, then, on each side of it, the smallest residue
+whose decision is captured as ready at DONE. Four whole cycles give DL and DONE delays, the
+captured levels and the reset levels at 1 LSB and at full scale of either sign.
+"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure.codes import LSB
+
+directory = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+half = vdd / 2
+
+COMMON_MODES = {"msb": 0.45, "mid": 55e-3, "lsb": 2.3e-3}
+CLOCK = 0.5e-9
+SIGN_AT = 2.9e-9                     # ss_cold decides a 20 uV input by 2.2 ns
+TRIP_STEP = 5e-12
+SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
+TRIP_TOLERANCE = 8e-6
+RESIDUE_RANGE = (50e-6, 3e-3)
+RESIDUE_STEPS = 5                    # 60 to 1 in five halvings of the log: 14% steps
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+
+FIXTURE = """\
+vdd vdd 0 {{vdd}}
+vdd_deadline vdd_deadline 0 {{vdd}}
+vdd_detector vdd_detector 0 {{vdd}}
+vtop_p top_p 0 {positive!r}
+vtop_n top_n 0 {negative!r}
+rinp top_p inp 50
+rinn top_n inn 50
+vclk clock 0 pulse(0 {{vdd}} {clock!r} 100p 100p 4.07n 8.33n)
+rclk clock clkc 50
+xcomparator inp inn clkc outp outn prep pren vdd 0 comparator
+xdeadline prep pren clkc dl done vdd_deadline 0 deadline
+xdetector outp outn dl clkc rdy bit vdd_detector 0 detector
+* next stage: a standard-cell input and its wire on each logic output (estimate)
+cw_done done 0 3f
+cw_rdy rdy 0 3f
+cw_bit bit 0 3f
+"""
+
+POINT = """\
+tran {step} {stop!r}
+let diff = v(outp) - v(outn)
+meas tran sign find diff at={sign_at!r}
+meas tran tclk when v(clkc)={half!r} rise=1
+meas tran tdone when v(done)={half!r} rise=1
+meas tran rdy_done find v(rdy) at=tdone
+meas tran bit_done find v(bit) at=tdone
+echo "sign = $&sign"
+echo "rdy_done = $&rdy_done"
+echo "bit_done = $&bit_done"
+"""
+
+CYCLE = """\
+tran 2p 9.4n
+meas tran tclk when v(clkc)={half!r} rise=1
+meas tran tdl when v(dl)={half!r} rise=1
+meas tran tdone when v(done)={half!r} rise=1
+meas tran rdy_done find v(rdy) at=tdone
+meas tran bit_done find v(bit) at=tdone
+meas tran rdy_reset max v(rdy) from=8n to=9.2n
+meas tran bit_reset max v(bit) from=8n to=9.2n
+meas tran dl_reset max v(dl) from=8n to=9.2n
+meas tran done_reset max v(done) from=8n to=9.2n
+meas tran i_deadline avg i(vdd_deadline) from={clock!r} to={end!r}
+meas tran i_detector avg i(vdd_detector) from={clock!r} to={end!r}
+let dl_ns = (tdl - tclk)*1e9
+let done_ns = (tdone - tclk)*1e9
+echo "dl_ns = $&dl_ns"
+echo "done_ns = $&done_ns"
+echo "rdy_done = $&rdy_done"
+echo "bit_done = $&bit_done"
+echo "rdy_reset = $&rdy_reset"
+echo "bit_reset = $&bit_reset"
+echo "dl_reset = $&dl_reset"
+echo "done_reset = $&done_reset"
+echo "i_deadline = $&i_deadline"
+echo "i_detector = $&i_detector"
+"""
+
+
+def simulate(name, common_mode, difference, control):
+    folder = directory / name
+    folder.mkdir(exist_ok=True)
+    deck = "\n".join([
+        f"* placement run {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        FIXTURE.format(positive=common_mode + difference / 2, negative=common_mode - difference / 2, clock=CLOCK),
+        ".control",
+        "set num_threads=1",
+        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)",
+        control,
+        ".endc",
+        ".end",
+    ])
+    (folder / "run.sp").write_text(deck + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        sys.exit(f"ngspice failed in {folder}; see run.log")
+    figures = {}
+    for key, value in FIGURE.findall(log):
+        try:
+            figures[key] = float(value)
+        except ValueError:
+            pass
+    return figures
+
+
+def point(name, common_mode, difference, step, needed):
+    control = POINT.format(step=f"{step * 1e12:g}p", stop=SIGN_AT + 0.05e-9, sign_at=SIGN_AT, half=half)
+    figures = simulate(name, common_mode, difference, control)
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        sys.exit(f"run {name} measured no {', '.join(missing)}: DONE did not rise, or the latch gave no level")
+    return figures
+
+
+def trip(label, common_mode, low, high):
+    """Bisection on the sign of outp - outn; the bracket is checked first."""
+    def positive(difference, run):
+        return point(f"trip_{label}_{run}", common_mode, difference, TRIP_STEP, ["sign"])["sign"] > 0
+
+    if positive(low, "low") or not positive(high, "high"):
+        low, high = -30e-3, 30e-3
+        if positive(low, "wide_low") or not positive(high, "wide_high"):
+            sys.exit(f"the trip point at {common_mode * 1e3:g} mV is not within 30 mV")
+    run = 0
+    while high - low > TRIP_TOLERANCE:
+        middle = (low + high) / 2
+        if positive(middle, run):
+            high = middle
+        else:
+            low = middle
+        run += 1
+    return (low + high) / 2
+
+
+def resolving_residue(label, common_mode, trip_point, sign):
+    """Smallest residue on one side of the trip point that is captured as ready at DONE.
+
+    A bound that already resolves, or one that does not, ends the search there, and the
+    figure then lies outside the range that the rows allow."""
+    side = "pos" if sign > 0 else "neg"
+
+    def ready(residue, run):
+        figures = point(f"residue_{label}_{side}_{run}", common_mode, trip_point + sign * residue, SEARCH_STEP,
+                        ["rdy_done", "bit_done"])
+        right_bit = (figures["bit_done"] > half) == (sign > 0)
+        return figures["rdy_done"] > half and right_bit
+
+    low, high = RESIDUE_RANGE
+    if ready(low, "low"):
+        return low
+    if not ready(high, "high"):
+        return high
+    for run in range(RESIDUE_STEPS):
+        middle = math.sqrt(low * high)
+        if ready(middle, run):
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def cycle(name, common_mode, difference):
+    control = CYCLE.format(half=half, clock=CLOCK, end=CLOCK + 100e-9 / 12)
+    figures = simulate(name, common_mode, difference, control)
+    needed = ["dl_ns", "done_ns", "rdy_done", "bit_done", "rdy_reset", "bit_reset", "dl_reset", "done_reset",
+              "i_deadline", "i_detector"]
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        sys.exit(f"cycle {name} measured no {', '.join(missing)}")
+    return figures
+
+
+def wrong_levels(figures, expect_bit):
+    """Not ready at DONE, a wrong bit, or a signal left above 10% of vdd in reset."""
+    count = int(figures["rdy_done"] < half) + int((figures["bit_done"] > half) != expect_bit)
+    return count + sum(figures[key] > 0.1 * vdd for key in ("rdy_reset", "bit_reset", "dl_reset", "done_reset"))
+
+
+# trip points: the MSB's from +-15 mV, the later ones within 6 mV of it
+trips = {"msb": trip("msb", COMMON_MODES["msb"], -15e-3, 15e-3)}
+for label in ("mid", "lsb"):
+    trips[label] = trip(label, COMMON_MODES[label], trips["msb"] - 6e-3, trips["msb"] + 6e-3)
+for label, value in trips.items():
+    print(f"trip_{label}_mv = {value * 1e3:.4f}")
+
+# residues resolving by DL, both sides, three common modes
+searches = [(label, sign) for label in COMMON_MODES for sign in (1, -1)]
+with concurrent.futures.ThreadPoolExecutor(3) as pool:
+    residues = list(pool.map(lambda job: resolving_residue(job[0], COMMON_MODES[job[0]], trips[job[0]], job[1]), searches))
+for (label, sign), residue in zip(searches, residues):
+    print(f"residue_{label}_{'pos' if sign > 0 else 'neg'}_mv = {residue * 1e3:.4f}")
+
+# whole cycles: 1 LSB above the trip at the MSB and LSB common modes, full scale both ways
+cases = {
+    "msb": (COMMON_MODES["msb"], trips["msb"] + LSB, True),
+    "lsb": (COMMON_MODES["lsb"], trips["lsb"] + LSB, True),
+    "full_pos": (0.45, 0.9, True),
+    "full_neg": (0.45, -0.9, False),
+}
+wrong = 0
+for label, (common_mode, difference, expect_bit) in cases.items():
+    figures = cycle(f"cycle_{label}", common_mode, difference)
+    wrong += wrong_levels(figures, expect_bit)
+    print(f"dl_{label}_ns = {figures['dl_ns']:.4f}")
+    print(f"done_{label}_ns = {figures['done_ns']:.4f}")
+    if label == "msb":
+        # one decision's energy at 80 M decisions a second
+        scale = vdd * 100e-9 / 12 * 80e6 * 1e6
+        print(f"power_deadline_uw = {-figures['i_deadline'] * scale:.4f}")
+        print(f"power_detector_uw = {-figures['i_detector'] * scale:.4f}")
+print(f"wrong_levels = {wrong}")
