@@ -22,7 +22,7 @@ half = vdd / 2
 
 COMMON_MODES = {"msb": 0.45, "mid": 55e-3, "lsb": 2.3e-3}
 CLOCK = 0.5e-9
-SIGN_AT = 2.9e-9                     # ss_cold decides a 20 uV input by 2.2 ns
+SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises DONE by 3 ns
 TRIP_STEP = 5e-12
 SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
 TRIP_TOLERANCE = 8e-6
@@ -50,15 +50,18 @@ cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 """
 
-POINT = """\
+SIGN = """\
 tran {step} {stop!r}
 let diff = v(outp) - v(outn)
 meas tran sign find diff at={sign_at!r}
-meas tran tclk when v(clkc)={half!r} rise=1
+echo "sign = $&sign"
+"""
+
+CAPTURE = """\
+tran {step} {stop!r}
 meas tran tdone when v(done)={half!r} rise=1
 meas tran rdy_done find v(rdy) at=tdone
 meas tran bit_done find v(bit) at=tdone
-echo "sign = $&sign"
 echo "rdy_done = $&rdy_done"
 echo "bit_done = $&bit_done"
 """
@@ -122,7 +125,8 @@ def simulate(name, common_mode, difference, control):
 
 
 def point(name, common_mode, difference, step, needed):
-    control = POINT.format(step=f"{step * 1e12:g}p", stop=SIGN_AT + 0.05e-9, sign_at=SIGN_AT, half=half)
+    template = SIGN if needed == ["sign"] else CAPTURE
+    control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT + 0.05e-9, sign_at=SIGN_AT, half=half)
     figures = simulate(name, common_mode, difference, control)
     missing = [key for key in needed if key not in figures]
     if missing:

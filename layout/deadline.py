@@ -255,22 +255,42 @@ line_to_gate(top, LEVEL[1], d1_out.left, d2_out, +1)
 done_out = inverter(top, 0.3, 0.6, 0.13, X_DONE, output_east=False)
 line_to_gate(top, LEVEL[1], d2_out.left, done_out, +1)
 
-# clock buffers east of the first stage, outputs on their east side
+# clock buffers east of the first stage, outputs on their east side, each
+# reaching the next gate on level 2 in Metal1
 X_FIRST = X_STAGE[0]
 CLOCK = ((0.3, 0.13), (0.6, 0.13))
+CLOCK_WEAK = ((0.15, 0.13), (0.3, 0.13))
 X_CLKB = X_FIRST + step(STAGE_INVERTER, CLOCK)
 X_CLKR = X_CLKB + step(CLOCK, CLOCK)
-clkb_out = inverter(top, 0.3, 0.6, 0.13, X_CLKB, output_east=True)
-clkr_out = inverter(top, 0.3, 0.6, 0.13, X_CLKR, output_east=True)
-x_clkc = beside(clkb_out, -1)
+X_CLK3 = X_CLKR + step(CLOCK, CLOCK_WEAK)
+X_CLKP = X_CLK3 + step(CLOCK_WEAK, CLOCK)
+X_CLKE = X_CLKP + step(CLOCK, CLOCK)
+
+clock_out = {}
+previous = None
+for name, (nmos, pmos), x in (
+    ("clkb", CLOCK, X_CLKB),
+    ("clkr", CLOCK, X_CLKR),
+    ("clk3", CLOCK_WEAK, X_CLK3),
+    ("clkp", CLOCK, X_CLKP),
+    ("clke", CLOCK, X_CLKE),
+):
+    output = inverter(top, nmos[0], pmos[0], nmos[1], x, output_east=True)
+    if previous:
+        line_to_gate(top, LEVEL[2], previous.left, output, -1)
+    clock_out[name] = previous = output
+x_clkc = beside(clock_out["clkb"], -1)
 contact(top, x_clkc, LEVEL[3])
 via(top, x_clkc, LEVEL[3], "v")
 
-# clkb reaches the clkr gate on level 2 in Metal1 and goes on east in Metal2
-line_to_gate(top, LEVEL[2], clkb_out.left, clkr_out, -1)
-x_clkb, x_clkr = (clkb_out.left + clkb_out.right) / 2, (clkr_out.left + clkr_out.right) / 2
-via(top, x_clkb, LEVEL[2])
-via(top, x_clkr, LEVEL[3])
+# clke goes on east in Metal2 on level 2 to the en reset, clkp on level 3 to the st
+# precharge. Their via pads are wider than the output strips, so each is drawn flush
+# with the strip edge on the side of its Metal1 line (the line into the clke gate,
+# the line out of clkp), which keeps the pad 0.18 um clear of that line.
+x_clke = clock_out["clke"].left + 0.105
+x_clkp = clock_out["clkp"].right - 0.105
+via(top, x_clke, LEVEL[2])
+via(top, x_clkp, LEVEL[3])
 
 # en: reset NMOS under the PMOS copy of the latch input, their drains on one vertical
 left_en = max(box.right for kind, box in placed) + GAP
@@ -284,7 +304,7 @@ x_en_r_gate = en_r.strips[1].left - 0.33
 en_r.poly_to(LEVEL[2])
 contact(top, x_en_r_gate, LEVEL[2])
 via(top, x_en_r_gate, LEVEL[2])
-track(top, LEVEL[2], x_clkb, x_en_r_gate)
+track(top, LEVEL[2], x_clke, x_en_r_gate)
 x_en_p_gate = (en_p.strips[2].left + en_p.strips[2].right) / 2
 en_p.bar(x_en_p_gate)
 
@@ -305,7 +325,7 @@ pre_st.rail(0)
 pre_st.poly_to(LEVEL[3] - 0.15)
 contact(top, pre_st.x, LEVEL[3])
 via(top, pre_st.x, LEVEL[3])
-track(top, LEVEL[3], x_clkr, pre_st.x)
+track(top, LEVEL[3], x_clkp, pre_st.x)
 
 # start gate: two identical NMOS in one orientation, sources outside, st in the middle
 ms_p = Mos(top, "nmos", 2.5, 0.5, ng=2, left=en_load.activ.right + GAP)

@@ -2,7 +2,7 @@
 .subckt comparator inp inn clkc outp outn prep pren vdd vss
 
 * clock buffers
-* clkb drives the tail switch and the preamp resets, so it gets a 1/2 um inverter
+* clkb drives the preamp resets and the second stage's precharge chain
 xclkb_n clkb clkc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xclkb_p clkb clkc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dn and dp precharge three stages after the preamp resets, once the second stage is off
@@ -34,7 +34,7 @@ xcvb vb vss cap_cmim w=10u l=10u
 * preamp tail: 40 times the bias
 * The switch sits below the source, so vb sees only the drain edge of xcs.
 xcs vc vb vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xsw tail clkb vc vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xsw tail tgate vc vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * A quarter of the bias in reset keeps the tail near its evaluation level; without it the
 * pair's source capacitance delays the first integration by about 0.4 ns at ss_cold.
 xkeep tail vb vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -55,10 +55,10 @@ xrstn pren clkb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u p
 * second stage
 * L = 0.5 um gives a low threshold, so dn and dp fall while the preamp outputs are at
 * 0.2 to 0.45 V, below the level where the pair leaves saturation at the LSB common mode.
-* 6 um keeps its own offset near 0.6 mV at the input; wider, it samples earlier and flattens
-* the gain against common mode a little more, but its gate loads the preamp.
-xmip dn prep vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
-xmin dp pren vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* 8 um samples early enough that the preamp gain at 2.3 mV is within 60% of the gain at
+* 0.45 V at ff_hot, where 6 um left 90%; its own offset is about 0.5 mV at the input.
+xmip dn prep vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmin dp pren vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xpre_dn dn clkd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpre_dp dp clkd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -83,6 +83,21 @@ xrla la clkr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xrlb lb clkr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrxa xa clkr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrxb xb clkr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail gate: on while clkc is high and neither output has risen
+* Straight from clkc, two stages earlier than the buffered clock: at ss_cold and the MSB
+* common mode the preamp is starved of headroom, and those 130 ps come off DL.
+* Once the latch has decided, the preamp outputs stop short of vdd, which saves 6 uW at tt.
+* Cut on dn or dp instead, the tail switch kicked the latch at a fixed time and bent the
+* decision times of small residues off the tau ln(1/r) line.
+xnr_p1 nr1 outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnr_p2 nr outn nr1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnr_n1 nr outp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnr_n2 nr outn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtg_n1 tgate clkc tg1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtg_n2 tg1 nr vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtg_p1 tgate clkc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtg_p2 tgate nr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output buffers, low in reset, small to load the latch nodes little
 xbla_n oba la vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

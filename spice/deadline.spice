@@ -6,20 +6,29 @@ xclkb_n clkb clkc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 xclkb_p clkb clkc vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xclkr_n clkr clkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclkr_p clkr clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* st precharges two stages after the comparator's preamp resets, once the start gate is off,
+* and en resets one stage after that, once its PMOS copy is off. On one edge they drew
+* 60 fJ a cycle through the start gate and the en reset.
+xclk3_n clk3 clkr vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xclk3_p clk3 clkr vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclkp_n clkp clk3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclkp_p clkp clk3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xclke_n clke clkp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclke_p clke clkp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * start gate, a scaled copy of the comparator's second stage
 * st falls like dn and dp, driven by whichever preamp output rises first (a full-scale
 * input leaves the other one flat). xstl stands for the latch inputs' gate load on dn.
 xms_p st prep vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xms_n st pren vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xpre_st st clkr vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_st st clkp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xstl vdd st vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * latch input copy: starts the chain as the latch inputs start to conduct
 * A weak device into a few fF follows the slow fall of dn at ss and the MSB common mode,
 * where the latch inputs also turn on slowly; a strong one fired DL too late there.
 xen_p en st vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xen_r en clkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen_r en clke vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xen_load vss en vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * chain to DL, an odd number of inversions from start so that DL is low in reset
