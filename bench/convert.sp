@@ -35,10 +35,11 @@ let vdda_uw = pdda_avg*1e6
 let vref_uw = pref_avg*1e6
 print power_uw vdda_uw vref_uw
 
-* comparator bias at the first MSB decision after the supply ramp against the last one's
+* comparator bias at the first MSB decision after the supply ramp against the last one's;
+* counted from 64 ns (reset release) so that clkc's rise with the supply is not taken
 let half = v(vdda)[length(v(vdda)) - 1]/2
-meas tran first_msb when v(clkc)=half rise=1
-meas tran last_msb when v(clkc)=half rise=145
+meas tran first_msb when v(clkc)=half rise=1 td=64n
+meas tran last_msb when v(clkc)=half rise=145 td=64n
 meas tran vb_first find v(xcore.xcmp.vb) at=first_msb
 meas tran vb_last find v(xcore.xcmp.vb) at=last_msb
 let bias_error_mv = abs(vb_first - vb_last)*1e3

@@ -25,7 +25,7 @@ CLOCK = 0.5e-9
 SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises DONE by 3 ns
 TRIP_STEP = 5e-12
 SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
-TRIP_TOLERANCE = 8e-6
+TRIP_TOLERANCE = 16e-6               # 8 uV gave the same residues within 8 uV
 RESIDUE_RANGE = (50e-6, 3e-3)
 RESIDUE_STEPS = 5                    # 60 to 1 in five halvings of the log: 14% steps
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
@@ -135,23 +135,33 @@ def point(name, common_mode, difference, step, needed):
 
 
 def trip(label, common_mode, low, high):
-    """Bisection on the sign of outp - outn; the bracket is checked first."""
+    """Bisection on the sign of outp - outn. A bracket edge that the bisection never left is
+    checked at the end, and a wrong one widens the bracket to 30 mV and starts again."""
     def positive(difference, run):
         return point(f"trip_{label}_{run}", common_mode, difference, TRIP_STEP, ["sign"])["sign"] > 0
 
-    if positive(low, "low") or not positive(high, "high"):
-        low, high = -30e-3, 30e-3
-        if positive(low, "wide_low") or not positive(high, "wide_high"):
-            sys.exit(f"the trip point at {common_mode * 1e3:g} mV is not within 30 mV")
-    run = 0
-    while high - low > TRIP_TOLERANCE:
-        middle = (low + high) / 2
-        if positive(middle, run):
-            high = middle
-        else:
-            low = middle
-        run += 1
-    return (low + high) / 2
+    def bisect(low, high, prefix):
+        edge_low, edge_high = low, high
+        run = 0
+        while high - low > TRIP_TOLERANCE:
+            middle = (low + high) / 2
+            if positive(middle, f"{prefix}{run}"):
+                high = middle
+            else:
+                low = middle
+            run += 1
+        if low == edge_low and positive(low, f"{prefix}low"):
+            return None
+        if high == edge_high and not positive(high, f"{prefix}high"):
+            return None
+        return (low + high) / 2
+
+    found = bisect(low, high, "")
+    if found is None:
+        found = bisect(-30e-3, 30e-3, "wide_")
+    if found is None:
+        sys.exit(f"the trip point at {common_mode * 1e3:g} mV is not within 30 mV")
+    return found
 
 
 def resolving_residue(label, common_mode, trip_point, sign):
@@ -168,16 +178,17 @@ def resolving_residue(label, common_mode, trip_point, sign):
         return figures["rdy_done"] > half and right_bit
 
     low, high = RESIDUE_RANGE
-    if ready(low, "low"):
-        return low
-    if not ready(high, "high"):
-        return high
     for run in range(RESIDUE_STEPS):
         middle = math.sqrt(low * high)
         if ready(middle, run):
             high = middle
         else:
             low = middle
+    # a bound the search never left is simulated: past it, the figure is that bound
+    if low == RESIDUE_RANGE[0] and ready(low, "low"):
+        return low
+    if high == RESIDUE_RANGE[1] and not ready(high, "high"):
+        return high
     return math.sqrt(low * high)
 
 

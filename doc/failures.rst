@@ -85,6 +85,33 @@ nothing (the source sits 11 mV below vdd). Wider latch inputs (24 um), wider cro
 narrower cross PMOS with four fingers brought the comparator to 52.0 ps without wiring.
 The 40 ps budget is not reached; each fF of wiring on a latch node costs about 0.7 ps.
 
+**Cutting the tail from the buffered clock cost 130 ps of DL at ss_cold.** Once the latch
+has decided, a NAND of clkc and NOR(outp, outn) turns the preamp's tail off, which saves
+6 uW at tt. Gated by the buffered clock, the tail came on two stages after clkc, and at
+ss_cold and the MSB common mode the starved preamp moved DL 130 ps later. Fix: the gate
+takes clkc itself.
+
+Drawn core
+----------
+
+**Ideal wire capacitors stopped LVS.** The schematics carried their estimated wire loads as
+plain capacitors, which the kit's LVS has no device for, so no drawn cell could be matched.
+Fix: the estimates are out of the schematics; extraction brings the wiring.
+
+**The extracted detector captured late, and DL resolved too much.** With its wiring
+extracted, the detector's capture lagged DL by about 150 to 300 ps, and with the 0.6 um DL
+driver chosen on the schematic the residue resolving by DL at ss_cold reached 1.1 to
+2.35 mV (all three cells extracted, measured from 0 V rather than from the trip point).
+First re-placement, a 0.4 um driver (placement bench, extracted, 10 mismatch samples): tt
+0.32 to 0.78 mV, ff_hot 0.47 to 1.48 mV, ss_cold 0.47 to 1.92 mV with 14 of 40 values at the
+55 mV and 2.3 mV common modes above 1.5 mV. Fix: a 0.3 um driver, whose figures are in the
+README.
+
+**The deadline's resets fought its start gate.** With st's precharge and en's reset on the
+comparator's preamp-reset edge, the start gate was still on while st precharged and the copy
+of the latch input still on while en reset: 60 fJ a cycle. Fix: st precharges two stages
+after that edge, en resets one stage later still.
+
 First comparator
 ----------------
 
@@ -197,6 +224,12 @@ files; signoff supplies both, and each deck says how to run it by hand.
 **A mismatch sample failed its operating point.** With the second comparator, sample 3 at
 ss_cold stopped with 'timestep too small' in the transient operating point. Fix:
 ``rshunt=1e12`` in the simulator options, 1 pA at 1 V on every node.
+
+**The bias start-up figure read the supply ramp.** The convert bench's first MSB decision
+was taken as clkc's first rise through vdd/2, which came at 0.25 ns while clkc followed the
+supply up (design review R14), so bias_error_mv compared vb at 3 mV with its settled
+0.56 V and the row bias_startup failed. Fix: both decisions are counted from 64 ns, the
+reset's release.
 
 **Each rising clock edge counted twice in the co-simulated logic.** An ADC bridge with
 distinct low and high thresholds passes 0, unknown, 1 across an edge, and Verilog takes both

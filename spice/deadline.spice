@@ -40,9 +40,10 @@ x5 s4 s5 vdd vss deadline_stage
 x6 s5 s6 vdd vss deadline_stage
 x7 s6 s7 vdd vss deadline_stage
 
-* DL driver: its width trims the placement in steps of a few ps
-xdl_n dl s7 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xdl_p dl s7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* DL driver: its width trims the placement in steps of a few ps. On the extracted cells 0.4 um
+* left up to 1.9 mV resolving at ss_cold; 0.3 um gives 0.17 to 1.48 mV over corners and samples.
+xdl_n dl s7 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl_p dl s7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * slow tail to DONE, entered through a small inverter to keep DL light
 xd0_n d0 dl vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
