@@ -23,7 +23,7 @@ half = vdd / 2
 COMMON_MODES = {"msb": 0.45, "mid": 55e-3, "lsb": 2.3e-3}
 CLOCK = 0.5e-9
 SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises DONE by 3 ns
-TRIP_STEP = 5e-12
+TRIP_STEP = 10e-12                    # 5 ps gave the same trip points within 16 uV
 SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
 TRIP_TOLERANCE = 16e-6               # 8 uV gave the same residues within 8 uV
 RESIDUE_RANGE = (50e-6, 3e-3)
@@ -209,10 +209,10 @@ def wrong_levels(figures, expect_bit):
     return count + sum(figures[key] > 0.1 * vdd for key in ("rdy_reset", "bit_reset", "dl_reset", "done_reset"))
 
 
-# trip points: the MSB's from +-15 mV, the later ones within 6 mV of it
-trips = {"msb": trip("msb", COMMON_MODES["msb"], -15e-3, 15e-3)}
+# trip points: the MSB's from +-8 mV, the later ones within 3 mV of it (wider if not there)
+trips = {"msb": trip("msb", COMMON_MODES["msb"], -8e-3, 8e-3)}
 for label in ("mid", "lsb"):
-    trips[label] = trip(label, COMMON_MODES[label], trips["msb"] - 6e-3, trips["msb"] + 6e-3)
+    trips[label] = trip(label, COMMON_MODES[label], trips["msb"] - 3e-3, trips["msb"] + 3e-3)
 for label, value in trips.items():
     print(f"trip_{label}_mv = {value * 1e3:.4f}")
 

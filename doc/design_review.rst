@@ -66,8 +66,8 @@ First review
        times that of the MSB.
      - Serious
      - A constructed operating point at the start of evaluation, output noise referred
-       through the preamp's gain over 1/(2 t_int), at common modes 0.45, 0.225, 0.11 and
-       0.03 V, worst printed.
+       through the preamp's gain over 1/(2 t_int), at the eight decisions' common modes
+       (0.45 V down to 2.3 mV), worst printed.
      - comp_noise bench.
    * - R7
      - A full scale short by 1% clips a full-scale tone and costs about 4 dB of SNDR.
@@ -115,8 +115,8 @@ Second review
      - The latch enable and its half-size copy in the deadline are two series PMOS stacks on
        prep and pren, so either output rising fires them. At small residues both outputs
        cross together and the placement is unchanged.
-     - Rows deadline_full_scale and deadline_full_scale_neg (DL after CLKC with a full-scale
-       input of each sign, at most 2 ns) at every corner.
+     - Rows deadline_full_scale and deadline_full_scale_neg (placement bench, DL after CLKC
+       with a full-scale input of each sign, at most 2 ns) at every corner.
    * - S2
      - With a 10 fF unit the top-plate parasitic (comparator gate, switch junction, wiring of
        128 units) exceeds one unit, so even without a terminal capacitor full scale is short
@@ -136,8 +136,9 @@ Second review
      - The deadline's start gate is a scaled copy of the latch enable, with the same devices
        and the same weak pull-down, so their thresholds share their cause. The residue that
        just resolves by DL is measured over mismatch samples at every corner.
-     - Row placement_mismatch (deadline bench, 4 samples at each corner, 20 uV to 7.03 mV).
-       The measurement at each decision inside the model bench is pending (model-placement).
+     - Rows placement_{msb,mid,lsb}_{pos,neg}_mismatch (placement bench, 10 samples at each
+       corner, 0.1 to 1.5 mV, extracted comparator, deadline and detector). The measurement
+       at each decision inside the model bench is pending (model-placement).
    * - S4
      - A model that leaves out the sampler's distortion reports SNDR about 0.6 dB too high
        when the sampler just meets 60 dB SFDR, so the 47 dB row can pass while the

@@ -29,14 +29,25 @@ flagged, so a flagged residue is always below 1 LSB and the DAC never sees a mid
 The input is sampled on the top plates of the two CDAC halves by a bootstrapped NMOS switch on
 each side, with every bottom plate at VREF (0.9 V). The MSB is decided on the sampled input.
 After each later decision the higher side drops one capacitor to ground, largest first
-(monotonic switching), and the comparator's input common mode falls from 0.45 V towards 0 V
-during a conversion. The comparator is a PMOS-input integrating preamp into a double-tail
-latch whose tail is enabled as soon as either preamp output leaves its reset level. The
-deadline copies that enable, runs an inverter chain loaded like the latch nodes and gives DL
-and, about 0.4 ns later, DONE. On DL the detector captures READY (one latch output clearly
-high and the other clearly low) and the decision in a transistor latch beside the comparator.
-The conversion control loads `rdy ? bit : 1` on DONE and marks the decision forced when rdy
-is low. The default bit is 1.
+(monotonic switching), and the comparator's input common mode falls from 0.45 V to about
+2.3 mV at the last decision.
+
+The comparator keeps its gain, and so its trip point and its placement against DL, over that
+whole range. Its PMOS input pair has a current-limited tail, 40 times a diode-and-long-NMOS
+bias, switched on with clkc and off again once either output has risen, and integrates into
+its own small reset capacitance. An NMOS second stage at L = 0.5 um discharges two precharged
+nodes (dn, dp) while the preamp outputs are still at 0.2 to 0.45 V, where the pair is
+saturated at every common mode, and dn and dp drive the inputs of a PMOS-input StrongARM
+latch (cross NMOS at L = 0.3 um for the lowest threshold at ss and -40 C). The resets are
+staggered along a clock chain so that no stage conducts into the next one's reset.
+
+The deadline's start gate is a scaled copy of the second stage on both preamp outputs, and a
+weak copy of the latch input follows it into seven minimum-length inverter stages loaded like
+the latch nodes, which slow down with tau over the corners; they give DL and, about 0.4 to
+0.55 ns later, DONE. On DL the detector captures READY (one latch output clearly high and
+the other clearly low) and the decision in a precharged capture beside the comparator. The
+conversion control loads `rdy ? bit : 1` on DONE and marks the decision forced when rdy is
+low. The default bit is 1.
 
 A frame is 12 cycles of the 120 MHz clock: tracking from the falling edge of cycle 11 to the
 falling edge of cycle 2, eight decisions in cycles 3 to 10 (CLKC from the kit's clock gate)
