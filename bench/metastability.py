@@ -3,7 +3,7 @@
 The differential input is bisected on the sign of outp - outn read just before CLKC falls in
 the MSB cycle; each search run stops after that cycle. Then one whole frame is converted at
 the trip and one at +1 LSB. Figures: bracket_uv, flag_at_trip, bits_in_frame, code_error_lsb
-and flag_at_1lsb, with forced[6:0] of the trip frame printed beside them.
+and flag_at_1lsb, with forced[6:0] of the trip frame and the trip point (trip_uv) printed beside them.
 """
 
 import concurrent.futures
@@ -156,6 +156,8 @@ trip_frame, quiet_frame = trip_frames[0], quiet_frames[0]
 print(f"trip point {trip * 1e6:+.2f} uV; trip frame code {trip_frame.code}, forced {trip_frame.forced:08b}")
 print(f"+1 LSB frame code {quiet_frame.code}, forced {quiet_frame.forced:08b}")
 print(f"bracket_uv = {(high - low) * 1e6:.4f}")
+# the trip point itself, an analog figure that shows each mismatch sample's own offset
+print(f"trip_uv = {trip * 1e6:.2f}")
 print(f"flag_at_trip = {trip_frame.forced >> 7 & 1}")
 print(f"bits_in_frame = {completed(trip_waves, trip_frames)}")
 print(f"code_error_lsb = {min(abs(trip_frame.code - 127), abs(trip_frame.code - 128))}")

@@ -49,9 +49,13 @@ while index lt 2
   let cm = cms[index]
   alterparam vcm = $&cm
 
-  * Check the bracket, then bisect to 20 uV on the sign of outp - outn read 2.5 ns after
-  * clkc rises. The LSB search starts within 6 mV of the MSB trip point, which saves three
-  * steps, and falls back to +-30 mV when the trip point is not there.
+  * Check the bracket, then bisect to 20 uV on the sign of outp - outn. Each run stops once
+  * one output has passed 0.8 V, which a decided output passes at every corner and an
+  * undecided one does not (reset clears the stop, so it is set before each tran); a latch
+  * still undecided 2.6 ns after clkc rises gives its sign there. 10 ps steps and the stop
+  * gave the figures of 5 ps steps to 3.1 ns within one bisection step. The LSB search
+  * starts within 6 mV of the MSB trip point, which saves three steps, and falls back to
+  * +-30 mV when the trip point is not there.
   let low = -30e-3
   let high = 30e-3
   if index eq 1
@@ -62,16 +66,22 @@ while index lt 2
   while tries lt 2
     alterparam vd = $&low
     reset
-    tran 5p 3.1n 0 5p
+    stop when v(outp) > 0.8
+    stop when v(outn) > 0.8
+    tran 10p 3.1n
     let diff = v(outp) - v(outn)
-    meas tran decision find diff at=3n
+    let decision = diff[length(diff) - 1]
+    delete all
     let sign_low = decision
     destroy tran1
     alterparam vd = $&high
     reset
-    tran 5p 3.1n 0 5p
+    stop when v(outp) > 0.8
+    stop when v(outn) > 0.8
+    tran 10p 3.1n
     let diff = v(outp) - v(outn)
-    meas tran decision find diff at=3n
+    let decision = diff[length(diff) - 1]
+    delete all
     let sign_high = decision
     destroy tran1
     if sign_low < 0 & sign_high > 0
@@ -91,9 +101,12 @@ while index lt 2
     let mid = (low + high)/2
     alterparam vd = $&mid
     reset
-    tran 5p 3.1n 0 5p
+    stop when v(outp) > 0.8
+    stop when v(outn) > 0.8
+    tran 10p 3.1n
     let diff = v(outp) - v(outn)
-    meas tran decision find diff at=3n
+    let decision = diff[length(diff) - 1]
+    delete all
     if decision > 0
       let high = mid
     else

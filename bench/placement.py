@@ -50,14 +50,19 @@ cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 """
 
+# Each search run stops once the latch has decided (SIGN) or DONE has risen (CAPTURE), which
+# halves its cost at tt; a latch still undecided at SIGN_AT gives its sign there.
 SIGN = """\
+stop when v(outp) > {high!r}
+stop when v(outn) > {high!r}
 tran {step} {stop!r}
 let diff = v(outp) - v(outn)
-meas tran sign find diff at={sign_at!r}
+let sign = diff[length(diff) - 1]
 echo "sign = $&sign"
 """
 
 CAPTURE = """\
+stop when v(done) > {high!r}
 tran {step} {stop!r}
 meas tran tdone when v(done)={half!r} rise=1
 meas tran rdy_done find v(rdy) at=tdone
@@ -66,8 +71,9 @@ echo "rdy_done = $&rdy_done"
 echo "bit_done = $&bit_done"
 """
 
+# 5 ps steps gave DL and DONE within 1 ps of 2 ps steps, and the same power within 0.1%
 CYCLE = """\
-tran 2p 9.4n
+tran 5p 9.4n
 meas tran tclk when v(clkc)={half!r} rise=1
 meas tran tdl when v(dl)={half!r} rise=1
 meas tran tdone when v(done)={half!r} rise=1
@@ -126,7 +132,7 @@ def simulate(name, common_mode, difference, control):
 
 def point(name, common_mode, difference, step, needed):
     template = SIGN if needed == ["sign"] else CAPTURE
-    control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT + 0.05e-9, sign_at=SIGN_AT, half=half)
+    control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT, half=half, high=0.8 * vdd)
     figures = simulate(name, common_mode, difference, control)
     missing = [key for key in needed if key not in figures]
     if missing:

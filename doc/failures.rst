@@ -231,6 +231,18 @@ supply up (design review R14), so bias_error_mv compared vb at 3 mV with its set
 0.56 V and the row bias_startup failed. Fix: both decisions are counted from 64 ns, the
 reset's release.
 
+**The metastability rows over mismatch showed no mismatch.** Every figure the bench printed
+was a count or the bisection's fixed bracket, so its four samples at tt gave the same values
+and signoff could not see that mismatch acted. Fix: the bench prints the trip point itself
+(trip_uv), which moved from -2.84 to +3.29 mV over the samples.
+
+**CI took 44 minutes and 304 CPU-minutes on 8 cores** (commit 6119e84), most of it in the
+placement bench's 33 runs of about 60 searches each and the offset bench's 50 runs. Each
+search ran to a fixed 3.45 ns, most of it after the latch had decided or DONE had risen, and
+the placement cycles ran at 2 ps steps. Fix: every trip and residue search stops once an
+output or DONE has risen (ngspice ``stop when``, set before each tran since reset clears it),
+and the cycles run at 5 ps steps; the figures are unchanged within one search step.
+
 **Each rising clock edge counted twice in the co-simulated logic.** An ADC bridge with
 distinct low and high thresholds passes 0, unknown, 1 across an edge, and Verilog takes both
 0 to x and x to 1 as rising edges, so the frame counter ran at twice the rate. Fix: the

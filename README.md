@@ -117,6 +117,23 @@ latch is still near its metastable point when DL rises, rdy stays low, and the M
 
 ![MSB decision at the trip point](doc/trip_point.png)
 
+## Layout
+
+The comparator, deadline and detector are drawn by KLayout scripts (layout/*.py) from the
+kit's PCells, and `make layout` writes build/gds/CELL.gds. Each has its own sign-off
+configuration (signoff/comparator.toml, deadline.toml, detector.toml: DRC in the kit's deck,
+LVS, capacitance extraction and one bench on the block alone), and the converter's benches
+use their extracted netlists. layout/rules.py measures LU.b and the wide-metal spacing rules
+on the three layouts (`make layout-rules`).
+
+| Cell | Size | Area | Matching |
+|---|---|---|---|
+| comparator | 30.86 x 37.61 um | 1160.6 um2 | input pair common-centroid in two columns with dummies, latch inputs interdigitated with dummies, matched devices in one orientation |
+| deadline | 43.23 x 6.37 um | 275.4 um2 | one row; start gate's two NMOS in one orientation, chain stages drawn once and placed as copies |
+| detector | 24.89 x 7.24 um | 180.1 um2 | one row; the two captures mirror images about the centre line |
+
+![comparator](doc/comparator_layout.png)
+
 ## Use
 
 Two commands set up a fresh machine and run the main job and the tests:
@@ -136,3 +153,4 @@ built yet are listed in signoff/pending, which CI prints.
 
 - doc/design_review.rst: findings of the reviews of the plan and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/crossings.rst: the blocks' shortest benches at the crossings of the ranges (`make crossings`).
