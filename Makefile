@@ -71,7 +71,7 @@ test: venv rtl
 	grep -q '^failures = 0$$' build/rtl/sar_ctrl_tb.log
 
 # main job: the whole converter at the typical corner
-sim: venv rtl
+sim: venv rtl layout
 	signoff sim signoff/barmeta.toml convert --corner tt
 	cat build/signoff/barmeta.sim.convert/spec/convert/tt/post.log
 

@@ -241,7 +241,9 @@ placement bench's 33 runs of about 60 searches each and the offset bench's 50 ru
 search ran to a fixed 3.45 ns, most of it after the latch had decided or DONE had risen, and
 the placement cycles ran at 2 ps steps. Fix: every trip and residue search stops once an
 output or DONE has risen (ngspice ``stop when``, set before each tran since reset clears it),
-and the cycles run at 5 ps steps; the figures are unchanged within one search step.
+and the cycles run at 5 ps steps; the figures are unchanged within one search step. CI then
+took 38 minutes and 246 CPU-minutes (commit 417fc4f), still above the 200 CPU-minutes aimed
+at (signoff/pending, ci-budget).
 
 **Each rising clock edge counted twice in the co-simulated logic.** An ADC bridge with
 distinct low and high thresholds passes 0, unknown, 1 across an edge, and Verilog takes both

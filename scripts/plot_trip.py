@@ -25,7 +25,7 @@ for name, label in (("v(clkc)", "CLKC"), ("v(xcore.outp)", "outp"), ("v(xcore.ou
     axis.plot(time, table[name][chosen], label=label, linewidth=1.2)
 axis.set_xlabel("time after the MSB cycle starts (ns)")
 axis.set_ylabel("V")
-axis.set_title("MSB decision at the trip point, tt, schematic")
+axis.set_title("MSB decision at the trip point, tt, extracted comparator, deadline, detector", fontsize=9)
 axis.legend(loc="center right", fontsize=8)
 axis.grid(alpha=0.3)
 figure.tight_layout()

@@ -44,7 +44,7 @@ staggered along a clock chain so that no stage conducts into the next one's rese
 The deadline's start gate is a scaled copy of the second stage on both preamp outputs, and a
 weak copy of the latch input follows it into seven minimum-length inverter stages loaded like
 the latch nodes, which slow down with tau over the corners; they give DL and, about 0.4 to
-0.55 ns later, DONE. On DL the detector captures READY (one latch output clearly high and
+0.6 ns later, DONE. On DL the detector captures READY (one latch output clearly high and
 the other clearly low) and the decision in a precharged capture beside the comparator. The
 conversion control loads `rdy ? bit : 1` on DONE and marks the decision forced when rdy is
 low. The default bit is 1.
@@ -73,47 +73,68 @@ and the output in cycle 11, where `valid` is high.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the CI run of
-`signoff run signoff/barmeta.toml` on a clean clone. The rows marked extracted in the
-specification are met so far only on the schematic. Corners: tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Figures from the CI run of commit 417fc4f on a clean clone (`.ci/run` with an empty HOME,
+2026-12-25: 38 minutes and 246 CPU-minutes on 8 cores, last lines SIGNOFF OPEN for barmeta
+with only the pending rows open, SIGNOFF PASS for comparator, deadline and detector). The
+comparator, deadline and detector are their extracted layouts (capacitance) in every bench;
+the sampler and the CDAC are still schematics, so signoff marks the whole-converter rows "met
+on the schematic". Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and
+ff_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch figures are least to greatest over the
+fixed-seed samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Comparator noise, .noise estimate, worst of four common modes | 1.2 mV rms | 0.32 | 0.25 | 0.38 | comp_noise |
-| Latch tau (ss, 1.08 V, at -40 C and 85 C) | 60 ps | | 55.2 and 45.6 | | tau |
+| Comparator noise, .noise estimate, worst of eight common modes (extracted) | 1.2 mV rms | 0.31 | 0.24 | 0.35 | comp_noise |
+| Latch tau at 0.45 V and 2.3 mV, ss at -40 C and 85 C (extracted) | 60 ps | | 53.2, 54.4 and 45.5, 46.1 | | tau |
 | Bracket of the MSB trip point | 20 uV | 13.7 | 13.7 | 13.7 | metastability |
 | Flag at the trip point | 1 | 1 | 1 | 1 | metastability |
 | Decisions completed in the trip frame | 8 | 8 | 8 | 8 | metastability |
 | Code error at the trip point | 1 LSB | 0 | 0 | 0 | metastability |
 | Flag at +1 LSB | 0 | 0 | 0 | 0 | metastability |
-| Sampler SFDR, 4.84375 MHz, 64 held samples | 60 dB | 91.3 | 82.1 | 93.5 | sampler |
-| Code error over 19 held levels (codes 1 to 254) | 1 LSB | 0 | 0 | 1 | convert |
+| Sampler SFDR, 4.84375 MHz, 64 held samples (schematic) | 60 dB | 90.6 | 81.7 | 91.7 | sampler |
+| Code error over 19 held levels (codes 1 to 254) | 1 LSB | 0 | 0 | 0 | convert |
 | Code error of the first frame after the supply ramp | 1 LSB | 0 | 0 | 0 | convert |
-| Analog supply and reference power | 120 uW | 73.6 | | | convert |
-| Offset sigma, 30 mismatch samples (stretch) | 3 mV | 2.55 | | | offset |
+| Analog supply and reference power | 120 uW | 104.3 |  |  | convert |
+| Offset sigma, 30 mismatch samples (stretch) | 3 mV | 2.27 |  |  | offset |
 | SNDR on the model, agreement, logic bench, flow | | pending | | | not built yet |
 
-The project's own rows on the deadline, from the same run:
+The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| DL after CLKC, MSB common mode | 2 ns | 0.68 | 1.05 | 0.50 |
-| DL after CLKC, full-scale input of either sign | 2 ns | 0.63 | 0.93 | 0.47 |
-| Residue that just resolves by DL, MSB | 0.02 to 7.03 mV | 0.13 | 0.51 | 0.41 |
-| Residue that just resolves by DL, LSB common mode | 0.02 to 7.03 mV | 0.17 | 0.47 | 3.68 |
-| The same at the MSB over 4 mismatch samples | 0.02 to 7.03 mV | 0.07 to 0.18 | 0.32 to 0.73 | 0.24 to 0.50 |
-| Largest residue of a forced decision in the convert bench | 1 LSB | none forced | none forced | 0.5 |
+| Trip-point shift, 0.45 V to 2.3 mV, 10 samples | 3.5 mV | 0.10 to 1.00 | 0.01 to 1.34 | 0.15 to 1.00 |
+| Residue resolving by DL, 0.45 V, above the trip | 0.1 to 1.5 mV | 0.28 | 0.53 | 0.53 |
+| The same over 10 samples | 0.1 to 1.5 mV | 0.19 to 0.47 | 0.32 to 0.89 | 0.36 to 0.89 |
+| Residue resolving by DL, 0.45 V, below the trip | 0.1 to 1.5 mV | 0.22 | 0.47 | 0.41 |
+| The same over 10 samples | 0.1 to 1.5 mV | 0.17 to 0.28 | 0.32 to 0.69 | 0.28 to 0.53 |
+| Residue resolving by DL, 55 mV, above the trip | 0.1 to 1.5 mV | 0.32 | 0.89 | 0.61 |
+| The same over 10 samples | 0.1 to 1.5 mV | 0.22 to 0.53 | 0.61 to 1.31 | 0.41 to 1.01 |
+| Residue resolving by DL, 55 mV, below the trip | 0.1 to 1.5 mV | 0.28 | 0.78 | 0.53 |
+| The same over 10 samples | 0.1 to 1.5 mV | 0.19 to 0.36 | 0.61 to 1.15 | 0.36 to 0.69 |
+| Residue resolving by DL, 2.3 mV, above the trip | 0.1 to 1.5 mV | 0.36 | 1.01 | 0.69 |
+| The same over 10 samples | 0.1 to 1.5 mV | 0.25 to 0.53 | 0.69 to 1.48 | 0.47 to 1.15 |
+| Residue resolving by DL, 2.3 mV, below the trip | 0.1 to 1.5 mV | 0.32 | 0.89 | 0.61 |
+| The same over 10 samples | 0.1 to 1.5 mV | 0.22 to 0.41 | 0.61 to 1.31 | 0.36 to 0.78 |
+| DL after CLKC, MSB common mode, 1 LSB | 2 ns | 0.91 | 1.68 | 0.64 |
+| DL after CLKC, full scale, inp high | 2 ns | 0.73 | 1.08 | 0.55 |
+| DL after CLKC, full scale, inn high | 2 ns | 0.73 | 1.08 | 0.55 |
+| Unready or wrong captures, levels left in reset | 0 | 0 | 0 | 0 |
+| Forced decisions in the convert bench | 0 | 0 | 0 | 0 |
+| Largest residue of a forced decision | 1 LSB | 0 | 0 | 0 |
+| Wrong levels after clkc at mid-rail | 0 | 0 | 0 | 0 |
+| Bias at the first MSB decision against the last | 5 mV | 0.37 | 0.31 | 0.35 |
+| Metastability rows over 4 samples at tt: bracket, flag, bits, code error, flag at +1 LSB | as the locked rows | 13.7; 1; 8; 0; 0 | | |
 
-At ff_hot the last decisions, with the comparator's input common mode near 0 V, resolve only
-residues above about 3.7 mV, because the preamp's gain falls there while the deadline follows
-the latch enable. A code centre leaves the LSB decision 0.5 LSB (3.5 mV), so at ff_hot that
-decision is often forced, which is where the 1 LSB code errors of that corner come from. The
-convert runs at ss_cold and ff_hot drew 63 uW and 90 uW (schematic, `signoff sim`), for
-information; the power row is set at tt.
+Between the first and the last decision's common modes (0.45 V and 2.3 mV) the trip point moves
+by at most 1.34 mV in any sample (row offset_shift, 3.5 mV), and the residue that just
+resolves by DL stays within 0.17 to 1.48 mV. No decision of the convert bench was forced at any corner.
+tau at ss, 1.08 V and -40 C is 54.4 ps extracted, under the 60 ps row but above the plan's
+40 ps budget (signoff/pending, tau-budget; doc/failures.rst). The same benches at the
+crossings of the ranges are in doc/crossings.rst.
 
-The plot below is the MSB cycle of the trip frame at tt (metastability bench, schematic): the
-latch is still near its metastable point when DL rises, rdy stays low, and the MSB is forced.
+The plot below is the MSB cycle of the trip frame at tt (metastability bench, extracted
+comparator, deadline and detector, `signoff sim`): the latch decides just after DL has
+risen, so rdy stays low and the MSB is forced.
 
 ![MSB decision at the trip point](doc/trip_point.png)
 
@@ -138,12 +159,12 @@ on the three layouts (`make layout-rules`).
 
 Two commands set up a fresh machine and run the main job and the tests:
 
-    make sim     # the whole converter at the typical corner: codes and figures
+    make sim     # the whole converter at the typical corner, drawn cells extracted: codes and figures
     make test    # unit tests of the measurements and the frame test of the conversion control
 
 Both build what they need: a Python environment in build/venv (numpy, scipy, pytest,
-matplotlib and the project's `measure` package) and the Icarus builds of the conversion
-control in build/rtl. CI runs `.ci/run`.
+matplotlib, klayout and the project's `measure` package), the Icarus builds of the conversion
+control in build/rtl and, for `make sim`, the drawn cells in build/gds. CI runs `.ci/run`.
 
 The project needs `signoff`, the sign-off command installed on this machine. Only a last line
 of SIGNOFF PASS from `signoff run signoff/barmeta.toml` is signed off. Items not met or not
