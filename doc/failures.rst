@@ -102,10 +102,10 @@ Fix: the estimates are out of the schematics; extraction brings the wiring.
 extracted, the detector's capture lagged DL by about 150 to 300 ps, and with the 0.6 um DL
 driver chosen on the schematic the residue resolving by DL at ss_cold reached 1.1 to
 2.35 mV (all three cells extracted, measured from 0 V rather than from the trip point).
-First re-placement, a 0.4 um driver (placement bench, extracted, 10 mismatch samples): tt
+First re-placement, a 0.4 um driver (placement bench with `signoff sim` on the working tree
+after e2c2db4, extracted, 10 mismatch samples): tt
 0.32 to 0.78 mV, ff_hot 0.47 to 1.48 mV, ss_cold 0.47 to 1.92 mV with 14 of 40 values at the
-55 mV and 2.3 mV common modes above 1.5 mV. Fix: a 0.3 um driver, whose figures are in the
-README.
+55 mV and 2.3 mV common modes above 1.5 mV. Fix: a 0.3 um driver, whose figures (CI run of 417fc4f, extracted) are in the README.
 
 **The deadline's resets fought its start gate.** With st's precharge and en's reset on the
 comparator's preamp-reset edge, the start gate was still on while st precharged and the copy
@@ -230,6 +230,12 @@ was taken as clkc's first rise through vdd/2, which came at 0.25 ns while clkc f
 supply up (design review R14), so bias_error_mv compared vb at 3 mV with its settled
 0.56 V and the row bias_startup failed. Fix: both decisions are counted from 64 ns, the
 reset's release.
+
+**The planted latch fault no longer reached the simulation.** Once the comparator's layout
+key was in the configuration, every bench simulated the extracted latch, and a patch of the
+schematic alone changed only what LVS compared against. Fix: the patch changes the drawn
+cross NMOS too and the fault rebuilds the comparator's GDS; tau then read 77 ps at ss_cold,
+-40 C (extracted, `signoff sim` in a patched copy of e2c2db4), and the row catches it.
 
 **The metastability rows over mismatch showed no mismatch.** Every figure the bench printed
 was a count or the bisection's fixed bracket, so its four samples at tt gave the same values

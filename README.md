@@ -43,8 +43,8 @@ staggered along a clock chain so that no stage conducts into the next one's rese
 
 The deadline's start gate is a scaled copy of the second stage on both preamp outputs, and a
 weak copy of the latch input follows it into seven minimum-length inverter stages loaded like
-the latch nodes, which slow down with tau over the corners; they give DL and, about 0.4 to
-0.6 ns later, DONE. On DL the detector captures READY (one latch output clearly high and
+the latch nodes, which slow down with tau over the corners; they give DL and, 0.4 to 0.6 ns
+later (placement bench, extracted, CI run of 417fc4f), DONE. On DL the detector captures READY (one latch output clearly high and
 the other clearly low) and the decision in a precharged capture beside the comparator. The
 conversion control loads `rdy ? bit : 1` on DONE and marks the decision forced when rdy is
 low. The default bit is 1.
@@ -146,6 +146,8 @@ configuration (signoff/comparator.toml, deadline.toml, detector.toml: DRC in the
 LVS, capacitance extraction and one bench on the block alone), and the converter's benches
 use their extracted netlists. layout/rules.py measures LU.b and the wide-metal spacing rules
 on the three layouts (`make layout-rules`).
+
+Sizes and areas from `make layout` in the CI run of 417fc4f.
 
 | Cell | Size | Area | Matching |
 |---|---|---|---|
