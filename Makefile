@@ -42,7 +42,21 @@ build/rtl/sar_ctrl_tb.vvp: tests/rtl/sar_ctrl_tb.sv rtl/sar_ctrl.sv
 	$(IVERILOG) -s sar_ctrl_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	test -s $@
 
-rtl: build/rtl/sar_ctrl.vvp build/rtl/frame_log.vvp build/rtl/sar_ctrl_tb.vvp
+# the conversion control around the real-number model
+build/model/model_tb.vvp: model/model_tb.sv model/barmeta_model.sv rtl/sar_ctrl.sv
+	@mkdir -p $(@D)
+	rm -f $@
+	$(IVERILOG) -s model_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	test -s $@
+
+# self-checking bench of the conversion control around the model
+build/rtl/logic_tb.vvp: bench/logic_tb.sv model/barmeta_model.sv rtl/sar_ctrl.sv
+	@mkdir -p $(@D)
+	rm -f $@
+	$(IVERILOG) -s logic_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	test -s $@
+
+rtl: build/rtl/sar_ctrl.vvp build/rtl/frame_log.vvp build/rtl/sar_ctrl_tb.vvp build/model/model_tb.vvp build/rtl/logic_tb.vvp
 
 # drawn cells, from their KLayout scripts
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

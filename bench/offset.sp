@@ -30,10 +30,8 @@ set noaskquit
 save outp outn
 
 * Loop variables live in the constant plot; vectors made after a tran belong to its plot.
-let cms = vector(2)
-let cms[0] = 0.45
-let cms[1] = 2.3m
-let trips = vector(2)
+compose cms values 0.45 2.3m
+let trips = cms*0
 let index = 0
 let low = 0
 let high = 0
@@ -44,8 +42,9 @@ let tries = 0
 let sign_low = 0
 let sign_high = 0
 
-* the first decision (0.45 V) and the last (2.3 mV) under monotonic switching
-while index lt 2
+* the first decision (0.45 V) and the last (2.3 mV) under monotonic switching; the model
+* bench gives the list of all eight
+while index lt length(cms)
   let cm = cms[index]
   alterparam vcm = $&cm
 
@@ -54,13 +53,13 @@ while index lt 2
   * undecided one does not (reset clears the stop, so it is set before each tran); a latch
   * still undecided 2.6 ns after clkc rises gives its sign there. 10 ps steps and the stop
   * gave the figures of 5 ps steps to 3.1 ns within one bisection step. The LSB search
-  * starts within 6 mV of the MSB trip point, which saves three steps, and falls back to
+  * starts within 6 mV of the previous trip point, which saves three steps, and falls back to
   * +-30 mV when the trip point is not there.
   let low = -30e-3
   let high = 30e-3
-  if index eq 1
-    let low = trips[0] - 6e-3
-    let high = trips[0] + 6e-3
+  if index gt 0
+    let low = trips[index - 1] - 6e-3
+    let high = trips[index - 1] + 6e-3
   end
   let tries = 0
   while tries lt 2
@@ -115,14 +114,17 @@ while index lt 2
     destroy tran1
   end
   let trips[index] = (low + high)/2
+  let figure = trips[index]*1e3
+  echo "trip at $&cm V: $&figure mV"
   let index = index + 1
 end
 
+let last = length(cms) - 1
 let figure = trips[0]*1e3
 echo "offset_mv = $&figure"
-let figure = trips[1]*1e3
+let figure = trips[last]*1e3
 echo "offset_lsb_mv = $&figure"
-let figure = abs(trips[1] - trips[0])*1e3
+let figure = abs(trips[last] - trips[0])*1e3
 echo "shift_mv = $&figure"
 .endc
 .end

@@ -29,13 +29,15 @@ cw_bit bit 0 3f
 .control
 set num_threads=1
 set noaskquit
-save outp outn clkc vdd
+save outp outn clkc vdd dl done
 
 foreach cm 0.45 0.0023
   alterparam vcm=$cm
 
   * trip point: bisect the differential input on the sign of outp - outn
-  * just before clkc falls, from +-20 mV down to a bracket of about 1 nV
+  * just before clkc falls, from +-20 mV down to a bracket of about 1 nV. Each bisection
+  * run stops once one output has passed 0.8 V (reset clears the stop, so it is set before
+  * each tran), and a latch still undecided gives its sign at the end of the run.
   let low = -20e-3
   let high = 20e-3
   alterparam vd = 20e-3
@@ -64,9 +66,12 @@ foreach cm 0.45 0.0023
     let mid = (low + high)/2
     alterparam vd = $&mid
     reset
+    stop when v(outp) > 0.8
+    stop when v(outn) > 0.8
     tran 5p 4.6n 0 5p
     let diff = v(outp) - v(outn)
-    meas tran decision find diff at=4.55n
+    let decision = diff[length(diff) - 1]
+    delete all
     if decision > 0
       let high = mid
     else
@@ -102,6 +107,18 @@ foreach cm 0.45 0.0023
       quit 1
     end
     let tdec[index] = tout - tclk
+    if index eq 0
+      meas tran tdl when v(dl)=vmid rise=1
+      meas tran tdone when v(done)=vmid rise=1
+      if tdl < 0 | tdone < 0
+        echo "error: no DL or DONE at vcm=$cm"
+        quit 1
+      end
+      let dlps = (tdl - tclk)*1e12
+      let doneps = (tdone - tdl)*1e12
+      echo "dl_ps = $&dlps"
+      echo "done_after_dl_ps = $&doneps"
+    end
     let index = index + 1
     destroy tran1
   end

@@ -27,15 +27,16 @@ First review
      - The deadline chain starts from the comparator's own preamp outputs (prep, pren)
        crossing the latch's threshold, so only the latch and the capture are replicated.
      - tau bench at the MSB and LSB common modes; metastability and convert benches at every
-       corner; the crossing fast and hot at 1.08 V is pending (crossings).
+       corner; the crossing fast and hot at 1.08 V (ff_hot_low) is run by make crossings and
+       recorded in doc/crossings.rst.
    * - R2
      - A standard-cell mux and flop clocked by DL spend 5 to 8 tau of the window, varying by
        corner, so at typical only residues above about 250 mV are captured.
      - Serious
      - The detector captures READY and the decision in a transistor latch on DL, beside the
        latch. sar_ctrl loads the held result on DONE, about 0.4 ns later.
-     - deadline block bench (resolving residue at DL); metastability bench at every corner.
-       The extracted capture is pending (layout-detector).
+     - placement bench (residue resolving by DL) and metastability bench at every corner,
+       with the comparator, deadline and detector extracted.
    * - R3
      - With a fixed default bit, a search on the code converges on the edge of the forced
        zone, about 0.4 mV from the trip point, while the bracket still reads below 20 uV.
@@ -59,7 +60,8 @@ First review
        with tracking, and reset every DONE-clocked flop asynchronously.
      - convert bench (startup_error_lsb, first frame at code 250 after the supply ramp) at
        every corner; the frame test of sar_ctrl checks the hold state and no unknown output in
-       reset. The logic bench's reset row is pending.
+       reset; the logic bench asserts reset in each half-cycle of a frame, releases it in
+       each, and counts unknown outputs (row logic_reset).
    * - R6
      - A plain operating point with CLKC high leaves the pair without current, so .noise
        reads nonsense, and the noise of the last decisions (common mode near 0 V) is 1.5 to 2
@@ -74,13 +76,16 @@ First review
      - Serious
      - The terminal unit absorbs the top-plate parasitic so that full scale is 1.80 to
        1.81 Vppd at every corner, and the model's tone runs at -0.5 dBFS.
-     - convert bench (outer code centres 1 and 254); the model bench is pending.
+     - convert bench (outer code centres 1 and 254); cdac bench (row cdac_full_scale, 1.80 to
+       1.81 Vppd from the bit steps, every corner); model bench at -0.5 dBFS (rows sndr,
+       sndr_typical).
    * - R8
      - trk falling on the edge that raises the first CLKC lets the MSB integrate a moving
        input for 0.2 to 0.6 ns.
      - Minor
      - Tracking ends on the falling edge of CLK before the first decision.
-     - sar_ctrl (tracking register on the falling edge); the tone bench is pending.
+     - sar_ctrl (tracking register on the falling edge); tone bench (row agreement, model
+       against transistors over 64 frames of a full-scale tone).
    * - R9
      - Averaging power over the supply ramp adds the charging of the decoupling.
      - Minor
@@ -137,17 +142,20 @@ Second review
        and the same weak pull-down, so their thresholds share their cause. The residue that
        just resolves by DL is measured over mismatch samples at every corner.
      - Rows placement_{msb,mid,lsb}_{pos,neg}_mismatch (placement bench, 10 samples at each
-       corner, 0.1 to 1.5 mV, extracted comparator, deadline and detector). The measurement
-       at each decision inside the model bench is pending (model-placement).
+       corner, 0.1 to 1.5 mV, extracted comparator, deadline and detector). The model takes
+       the residue resolving by DL from the placement bench at each corner, and rows
+       model_placement_first and model_placement_last hold it to 20 uV to 7.03 mV.
    * - S4
      - A model that leaves out the sampler's distortion reports SNDR about 0.6 dB too high
        when the sampler just meets 60 dB SFDR, so the 47 dB row can pass while the
        requirement is missed.
      - Serious
-     - The model will take the sampler's error, with its dependence on input frequency,
-       fitted from the sampler run at the same corner, applied to its input samples before
-       the first decision.
-     - Pending (model); the sampler bench already gives 82 to 93 dB SFDR on the schematic.
+     - The model takes the sampler's error from the sampler run at the same corner, fitted
+       as the tracking error of a switch whose RC grows with the swing (gain, lag, the lag's
+       growth with the square of the swing, offset), so it scales with the input's slope and
+       with frequency, and applies it before the first decision.
+     - model bench (the fit's worst residual is printed as sampler_fit_uv); sampler bench
+       (row sampler_sfdr).
 
 Review of the first converter as built
 --------------------------------------
@@ -202,8 +210,8 @@ every bench then stood at 30 mV.
      - Checked: the clock buffers draw 20 to 150 uA while it lasts, nothing is left set
        once clkc falls, and the next decision is right. The bias decoupling was moved to
        ground on the way (the bias had followed the supply ramp up).
-     - midrail bench, row midrail_reset at every corner; the reset test of the logic
-       bench is pending.
+     - midrail bench, row midrail_reset at every corner; the logic bench's reset cases
+       (row logic_reset).
 
 The second comparator keeps the block's ports and its place in the plan: the preamp
 integrates into a cross-coupled latch, whose inputs are entered through the NMOS stage. The

@@ -42,3 +42,8 @@ def sndr_db(samples, signal_bin=None):
     if rest <= 0:
         raise ValueError("the record has neither noise nor distortion")
     return 10 * np.log10(power[signal_bin] / rest)
+
+
+def enob(sndr):
+    """Effective number of bits of an SNDR in dB, against a full-scale sine's 6.02 N + 1.76 dB."""
+    return (sndr - 1.76) / 6.02

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.spectra import sfdr_db, sndr_db
+from measure.spectra import enob, sfdr_db, sndr_db
 
 N, BIN = 64, 31
 
@@ -52,3 +52,14 @@ def test_sndr_of_an_ideal_8_bit_quantiser():
 def test_bad_records_fail(bad):
     with pytest.raises(ValueError):
         sfdr_db(bad)
+
+
+def test_enob_of_the_ideal_quantisers():
+    assert enob(6.02 * 8 + 1.76) == pytest.approx(8.0)
+    assert enob(49.92) == pytest.approx(8.0, abs=0.001)
+
+
+def test_enob_of_an_ideal_8_bit_quantiser_record():
+    n = np.arange(4096)
+    codes = np.clip(np.floor(128 + 128 * np.sin(2 * np.pi * 2027 * n / 4096)), 0, 255)
+    assert enob(sndr_db(codes)) == pytest.approx(8.0, abs=0.05)

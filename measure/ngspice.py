@@ -1,0 +1,28 @@
+"""Batch ngspice runs for the command benches, each in its own folder."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?$", re.I | re.M)
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(folder, deck="run.sp"):
+    """Run one deck in batch mode; the log is kept beside it and any error raises."""
+    folder = Path(folder)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        raise SimulationError(f"ngspice failed in {folder}; see run.log")
+    return log
+
+
+def figures(log):
+    """Every 'name = number' line, in order, as (name, value) pairs."""
+    return [(name, float(value)) for name, value in FIGURE.findall(log)]
