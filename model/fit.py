@@ -4,6 +4,7 @@ Each block run is the project's own bench deck, with $SIGNOFF_HEADER and $SIGNOF
 front and, for the offset bench, the eight decisions' common modes in place of its two.
 """
 
+import concurrent.futures
 import fcntl
 import math
 import os
@@ -143,13 +144,19 @@ def nominal_header(header, folder):
 
 
 def corner_blocks(folder, header, netlist):
-    """Noise, timing, deadline and sampler at the corner, without mismatch."""
+    """Noise, timing, deadline and sampler at the corner, without mismatch, side by side.
+
+    The corner's other runs wait for these, so they run at once rather than in turn.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     plain = nominal_header(header, folder)
-    values = {"noise": noise(folder / "noise", plain, netlist)}
-    values.update(timing(folder / "tau", plain, netlist))
-    values.update(deadline(folder / "placement", plain))
-    values.update(sampler(folder / "sampler", plain, netlist))
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        jobs = [pool.submit(noise, folder / "noise", plain, netlist), pool.submit(timing, folder / "tau", plain, netlist),
+                pool.submit(deadline, folder / "placement", plain), pool.submit(sampler, folder / "sampler", plain, netlist)]
+        noise_values, *others = [job.result() for job in jobs]
+    values = {"noise": noise_values}
+    for other in others:
+        values.update(other)
     return values
 
 
