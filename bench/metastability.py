@@ -8,13 +8,12 @@ and flag_at_1lsb, with forced[6:0] of the trip frame and the trip point (trip_uv
 
 import concurrent.futures
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from measure import ngspice
 from measure.codes import LSB
 from measure.frames import read_log
 from measure.wrdata import read_table
@@ -30,7 +29,6 @@ FRAME_END = FIRST + 11 * PERIOD + 3e-9
 SEARCH_STEPS = 5                     # each step splits the bracket in four
 START_BRACKET = LSB                  # from -1 LSB to +1 LSB
 LINES = [f"sw{side}{bit}" for bit in range(6, -1, -1) for side in "pn"]
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?$", re.I | re.M)
 
 directory = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -39,16 +37,10 @@ common_mode = vref / 2
 
 
 def deck(name, vdiff, stop, saved):
-    folder = directory / name
-    folder.mkdir(exist_ok=True)
-    (folder / "control.vvp").unlink(missing_ok=True)
-    (folder / "control.vvp").symlink_to(ROOT / "build/rtl/frame_log.vvp")
-    fixture = (ROOT / "bench/converter.inc").read_text()
-    for old, new in (("$ROOT/build/rtl/frame_log.vvp", "./control.vvp"), ("../spice/barmeta_core.spice", str(ROOT / "spice/barmeta_core.spice"))):
-        if old not in fixture:
-            sys.exit(f"bench/converter.inc no longer names {old}, so this bench can't place its runs")
-        fixture = fixture.replace(old, new)
-    (folder / "converter.inc").write_text(fixture)
+    try:
+        folder = ngspice.converter_folder(directory / name, ROOT)
+    except ValueError as error:
+        sys.exit(str(error))
     lines = [
         f"* metastability run {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -78,10 +70,10 @@ def deck(name, vdiff, stop, saved):
 
 def simulate(name, vdiff, stop, saved):
     folder = deck(name, vdiff, stop, saved)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or ERRORS.search(done.stdout + done.stderr):
-        sys.exit(f"ngspice failed in {folder}; see run.log")
+    try:
+        ngspice.run(folder)
+    except ngspice.SimulationError as error:
+        sys.exit(str(error))
     return folder
 
 

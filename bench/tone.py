@@ -51,17 +51,7 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 
 
 def deck(segment):
-    folder = directory / f"segment_{segment}"
-    folder.mkdir(exist_ok=True)
-    (folder / "frames.log").unlink(missing_ok=True)
-    (folder / "control.vvp").unlink(missing_ok=True)
-    (folder / "control.vvp").symlink_to(ROOT / "build/rtl/frame_log.vvp")
-    fixture = (ROOT / "bench/converter.inc").read_text()
-    for old, new in (("$ROOT/build/rtl/frame_log.vvp", "./control.vvp"), ("../spice/barmeta_core.spice", str(ROOT / "spice/barmeta_core.spice"))):
-        if old not in fixture:
-            sys.exit(f"bench/converter.inc no longer names {old}, so this bench can't place its runs")
-        fixture = fixture.replace(old, new)
-    (folder / "converter.inc").write_text(fixture)
+    folder = ngspice.converter_folder(directory / f"segment_{segment}", ROOT)
     # the segment's frame j must see the phase of the record's frame 16 * segment + j
     first = segment * FRAMES_PER_SEGMENT
     delay = sine_delay(FREQUENCY, first * FRAME)

@@ -59,7 +59,7 @@ edge of cycle 2, and the hold instant is that falling edge of clk (the sampler's
 given below). Cycles 3 to 10 hold one decision each: clkc rises with clk, and the
 comparator's preamp integrates until both outputs have crossed the latch's threshold. From
 that point the deadline chain counts to DL, and the detector captures whether the latch has
-decided (rdy) and which way (bit). DONE follows DL by 0.4 to 0.6 ns, and the conversion
+decided (rdy) and which way (bit). DONE follows DL by 0.34 to 0.57 ns, and the conversion
 control loads ``rdy ? bit : 1`` on it, so the higher side drops its next capacitor from VREF
 to ground. code, forced and flag appear on the rising edge of cycle 11, with valid. The
 first frame after reset starts with tracking.
@@ -67,13 +67,271 @@ first frame after reset starts with tracking.
 A decision is forced only when its residue is below the residue that just resolves by DL,
 0.2 to 1.5 mV over the corners and mismatch, which is well under 1 LSB (7.03 mV), so a
 forced bit costs at most 1 LSB and the DAC never sees a mid-rail level. Forced decisions are
-expected at code transitions, where the last decision sees a near-zero residue; the model
-forces about one decision in twelve frames of a full-scale tone.
+expected at code transitions, where the last decision sees a near-zero residue; on a tone
+near full scale the model forces one decision in about eleven frames at tt and one in four
+at ss_cold, each costing at most 1 LSB.
 
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLES
+All figures below come from the CI run of commit 4b0c1f3 (``.ci/run`` on a clean clone,
+2026-12-25), unless a row says otherwise. The comparator, deadline and detector are their
+extracted layouts (capacitance) in every bench; the sampler and the CDAC are schematics, so
+a whole-converter figure is from transistors with those two blocks on their schematics.
+Model figures come from the model with its parameters from block runs at the same corner.
+Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V,
+85 C, passives bcs). A range is least to greatest over fixed-seed mismatch samples.
+
+.. list-table:: Converter
+   :header-rows: 1
+   :widths: 40 10 12 12 12 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, bench
+   * - SNDR, 4.949 MHz at -0.5 dBFS, 4 mismatch samples
+     - 47 dB (48.5 stretch)
+     - 49.27 to 49.34
+     - 49.28 to 49.34
+     - 49.32 to 49.38
+     - model, model
+   * - SNDR, the same without mismatch
+     - 47 dB
+     - 49.38
+     - 49.34
+     - 49.38
+     - model, model
+   * - SFDR, the same tone, 4 mismatch samples
+     -
+     - 67.9 to 69.3
+     - 68.0 to 68.9
+     - 67.4 to 70.9
+     - model, model
+   * - ENOB, the same tone
+     -
+     - 7.89 to 7.90
+     - 7.89 to 7.90
+     - 7.90 to 7.91
+     - model, model
+   * - Forced decisions in 4096 frames
+     -
+     - 357 to 385
+     - 991 to 1062
+     - 654 to 690
+     - model, model
+   * - Missing codes over the codes the tone reaches
+     -
+     - 0
+     - 0
+     - 0
+     - model, model
+   * - Largest code difference, model against transistors, 64 frames of 4.84375 MHz
+     - 1 LSB
+     - 1 (one frame differs)
+     -
+     -
+     - transistors and model, tone
+   * - SNDR and SFDR of that 64-frame record (information)
+     -
+     - 50.97, 57.53 dB
+     -
+     -
+     - transistors, tone
+   * - Code error over 19 held levels (codes 1 to 254)
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - transistors, convert
+   * - Code error of the first frame after the supply ramp
+     - 1 LSB
+     - 0
+     - 0
+     - 0
+     - transistors, convert
+   * - Forced decisions over the held levels
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors, convert
+   * - Sampler SFDR, 4.84375 MHz full scale, 64 held samples
+     - 60 dB
+     - 90.6
+     - 81.7
+     - 91.7
+     - schematic, sampler
+   * - Full scale from the CDAC's bit steps
+     - 1.80 to 1.81 Vppd
+     - 1.8032
+     - 1.8038
+     - 1.8021
+     - schematic, cdac
+   * - Worst bit-weight error against the bits below it (DNL at its transition)
+     - 0.5 LSB
+     - 0.009 (0.015 to 0.038 over 4 samples)
+     - 0.012
+     - 0.027
+     - schematic, cdac
+   * - Analog supply and reference power at 10 MS/s
+     - 120 uW
+     - 104.3
+     -
+     -
+     - transistors, convert
+
+.. list-table:: Comparator, deadline and detector
+   :header-rows: 1
+   :widths: 40 10 12 12 12 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, bench
+   * - Input-referred noise, .noise estimate, worst of the eight decisions' common modes
+     - 1.2 mV rms
+     - 0.31
+     - 0.24
+     - 0.35
+     - extracted, comp_noise
+   * - Latch tau at 0.45 V and 2.3 mV, ss at -40 C and at 85 C
+     - 60 ps
+     -
+     - 53.2, 54.4; 45.5, 46.1
+     -
+     - extracted, tau
+   * - Trip-point shift from 0.45 V to 2.3 mV, 10 samples
+     - 3.5 mV
+     - 0.10 to 1.00
+     - 0.01 to 1.34
+     - 0.15 to 1.00
+     - extracted, offset
+   * - Offset sigma, 30 samples (stretch)
+     - 3 mV
+     - 2.27
+     -
+     -
+     - extracted, offset
+   * - Residue resolving by DL at 0.45 V, above and below the trip
+     - 0.1 to 1.5 mV
+     - 0.28, 0.22
+     - 0.53, 0.47
+     - 0.53, 0.41
+     - extracted, placement
+   * - The same over 10 samples
+     - 0.1 to 1.5 mV
+     - 0.17 to 0.47
+     - 0.32 to 0.89
+     - 0.28 to 0.89
+     - extracted, placement
+   * - Residue resolving by DL at 55 mV, above and below
+     - 0.1 to 1.5 mV
+     - 0.32, 0.28
+     - 0.89, 0.78
+     - 0.61, 0.53
+     - extracted, placement
+   * - The same over 10 samples
+     - 0.1 to 1.5 mV
+     - 0.19 to 0.53
+     - 0.61 to 1.31
+     - 0.36 to 1.01
+     - extracted, placement
+   * - Residue resolving by DL at 2.3 mV, above and below
+     - 0.1 to 1.5 mV
+     - 0.36, 0.32
+     - 1.01, 0.89
+     - 0.69, 0.61
+     - extracted, placement
+   * - The same over 10 samples
+     - 0.1 to 1.5 mV
+     - 0.22 to 0.53
+     - 0.61 to 1.48
+     - 0.36 to 1.15
+     - extracted, placement
+   * - Residue resolving by DL in the model, first and last decision
+     - 0.02 to 7.03 mV
+     - 0.25, 0.34
+     - 0.50, 0.95
+     - 0.47, 0.65
+     - model, model
+   * - DL after CLKC: MSB at +1 LSB; full scale either sign
+     - 2 ns
+     - 0.91; 0.73
+     - 1.68; 1.08
+     - 0.64; 0.55
+     - extracted, placement
+   * - DONE after DL
+     -
+     - 0.42
+     - 0.57
+     - 0.34
+     - extracted, placement
+   * - MSB trip bracket; flag at the trip; decisions in the trip frame; code error; flag at +1 LSB
+     - 20 uV; 1; 8; 1 LSB; 0
+     - 13.7; 1; 8; 0; 0
+     - 13.7; 1; 8; 0; 0
+     - 13.7; 1; 8; 0; 0
+     - transistors, metastability
+   * - The same over 4 samples at tt
+     - as above
+     - 13.7; 1; 8; 0; 0
+     -
+     -
+     - transistors, metastability
+   * - Outputs left set after clkc at mid-rail, wrong decision after it
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, midrail
+   * - Tail bias at the first MSB decision against the last
+     - 5 mV
+     - 0.37
+     - 0.31
+     - 0.35
+     - transistors, convert
+
+.. list-table:: Conversion control
+   :header-rows: 1
+   :widths: 50 12 14 24
+
+   * - Figure
+     - Limit
+     - Value
+     - Source, bench
+   * - Failures of the self-checking bench (every code, forced decisions, reset, valid)
+     - 0
+     - 0
+     - RTL around the model, logic
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     - RTL, logic
+   * - Routing violations
+     - 0
+     - 0
+     - routed, flow
+   * - Setup and hold slack, slow corner, 5% derate
+     - 0 ns
+     - 0.311, 0.422
+     - routed, flow
+   * - Setup and hold slack, fast corner, 5% derate
+     - 0 ns
+     - 0.376, 0.146
+     - routed, flow
+   * - Power at 120 MHz, typical Liberty corner
+     -
+     - 461 uW
+     - routed, flow
+   * - Core area (cells 4180 um2)
+     -
+     - 10001 um2
+     - routed, flow
 
 Spectra
 -------
@@ -106,7 +364,41 @@ model. Noise, timing, deadline and sampler are simulated once for each corner wi
 mismatch and shared by its samples; the offsets and the CDAC steps are simulated for each
 sample.
 
-MODEL_TABLE
+.. list-table:: Model parameters and where they come from (values at tt, ss_cold, ff_hot)
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Parameter
+     - Block run
+     - Values
+   * - Sampler gain, lag, lag's growth with the swing squared, offset
+     - sampler bench, fitted to the 64 held samples as 2 g u - 2 (lag + kappa u^2) du/dt +
+       offset (worst residual 28, 95, 16 uV)
+     - gain 0.9985, 0.9977, 0.9987; lag 1.03, 1.35, 0.87 ns
+   * - Sampled capacitance (kT/C) and temperature
+     - cdac bench (.ac of one top plate); the corner
+     - 5.12, 5.61, 4.62 pF
+   * - Bit steps of each half
+     - cdac bench, each sample
+     - MSB 450.8, 450.9, 450.6 mV; unit 7.04, 7.05, 7.02 mV (nominal)
+   * - Trip point at each decision's common mode (0.45 V to 2.3 mV)
+     - offset bench, eight common modes, each sample
+     - -0.17 to -0.10 mV, -0.23 to -0.12 mV, -0.15 to -0.10 mV (nominal)
+   * - Noise at each decision's common mode
+     - comp_noise bench (.noise estimate)
+     - 0.28 to 0.31, 0.21 to 0.24, 0.33 to 0.35 mV rms
+   * - t0 (decision time at V1 = 1 mV) and tau, at 0.45 V and 2.3 mV
+     - tau bench
+     - t0 0.79 and 0.67, 1.47 and 0.98, 0.58 and 0.53 ns; tau 25.9, 53.2 to 54.4, 19.4 ps
+   * - DL after CLKC, DONE after DL, residue resolving by DL, at 0.45 V and 2.3 mV
+     - placement bench
+     - DL 0.91 and 0.78, 1.68 and 1.16, 0.64 and 0.58 ns; residue as in the table above
+
+Between the measured common modes the trip point and the noise follow straight lines, and
+the timing follows a straight line in the logarithm of the common mode. A decision is
+captured when its decision time, t0 + tau ln(V1/|r|), is no later than that of the residue
+that just resolves by DL, so the model's resolving residue is the placement bench's.
+An unready decision leaves rdy low and the bit unknown, and sar_ctrl loads the default.
 
 Layout
 ------
@@ -115,7 +407,32 @@ The comparator, deadline and detector are drawn by KLayout scripts (layout/) fro
 PCells, pass the kit's DRC and LVS, and their extracted netlists (capacitance) stand in for
 the schematics in every bench. The sampler and the CDAC are schematics.
 
-LAYOUT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Matching
+   * - comparator
+     - 30.86 x 37.61
+     - 1160.6
+     - input pair common-centroid in two columns with dummies, latch inputs interdigitated
+       with dummies, matched devices in one orientation
+   * - deadline
+     - 43.23 x 6.37
+     - 275.4
+     - one row; the start gate's two NMOS in one orientation, chain stages alike
+   * - detector
+     - 24.89 x 7.24
+     - 180.1
+     - one row; the two captures mirror images about the centre line
+   * - sar_ctrl (routed, stock flow)
+     - core
+     - 10001
+     - cells 4180 um2
+
+The sampler and CDAC are not drawn yet, so the converter's total area is not given.
 
 .. image:: comparator_layout.png
 
@@ -126,9 +443,52 @@ LAYOUT_TABLE
 Power and figure of merit
 -------------------------
 
-POWER_TABLE
+.. list-table:: Power at tt, 10 MS/s
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Part
+     - Power (uW)
+     - Source
+   * - VDDA, analog blocks
+     - 80.9
+     - convert bench, whole frames after the first (transistors)
+   * - VREF, CDAC switching and decoupling
+     - 23.4
+     - convert bench
+   * - Analog supply and reference, total
+     - 104.3
+     - convert bench
+   * - of which deadline; detector
+     - 11.8; 8.1
+     - placement bench, one decision's energy at 80 M decisions a second
+   * - of which both samplers
+     - 7.8
+     - sampler bench
+   * - of which comparator and CDAC drivers
+     - about 53
+     - the remainder of VDDA, not measured alone
+   * - Conversion control
+     - 461
+     - flow, typical Liberty corner, done counted in every cycle
+
+The figure of merit P / (2^ENOB fs) with the analog power and the logic's (565.8 uW) and the
+model's worst ENOB at tt (7.89) is 239 fJ a conversion step; with the analog power alone it is
+44 fJ. The logic's figure is the flow's estimate, which counts a done edge in every clock
+cycle where the converter has eight in twelve, and is nearly all the registers' clock power.
 
 Open items
 ----------
 
-OPEN_ITEMS
+signoff/pending lists what is still open:
+
+- tau-budget: the plan's 40 ps latch tau at ss, 1.08 V and -40 C is not reached; 54.4 ps
+  extracted meets the 60 ps row (three recorded attempts in doc/failures.rst).
+- layout-core: the comparator, deadline and detector are drawn and extracted one by one, not
+  yet placed as one core; the sampler and CDAC are not drawn.
+- routed-done: the routed conversion control delays done by a delay cell (0.6 ns slow), so
+  the DAC moves later on silicon than in the co-simulated benches, which run the RTL.
+- ci-budget: CI takes more CPU time than its aim.
+
+In reset clkc stays high until the next falling edge of clk if reset is asserted while it is
+high, because the clock gate keeps its enable; it is low from that edge on.

@@ -26,3 +26,21 @@ def run(folder, deck="run.sp"):
 def figures(log):
     """Every 'name = number' line, in order, as (name, value) pairs."""
     return [(name, float(value)) for name, value in FIGURE.findall(log)]
+
+
+def converter_folder(folder, root):
+    """A run folder for a deck that includes bench/converter.inc: the fixture with its paths
+    made absolute, and the conversion control's Icarus build linked beside it."""
+    folder = Path(folder)
+    root = Path(root)
+    folder.mkdir(exist_ok=True)
+    (folder / "frames.log").unlink(missing_ok=True)
+    (folder / "control.vvp").unlink(missing_ok=True)
+    (folder / "control.vvp").symlink_to(root / "build/rtl/frame_log.vvp")
+    fixture = (root / "bench/converter.inc").read_text()
+    for old, new in (("$ROOT/build/rtl/frame_log.vvp", "./control.vvp"), ("../spice/barmeta_core.spice", str(root / "spice/barmeta_core.spice"))):
+        if old not in fixture:
+            raise ValueError(f"bench/converter.inc no longer names {old}, so the bench can't place its runs")
+        fixture = fixture.replace(old, new)
+    (folder / "converter.inc").write_text(fixture)
+    return folder

@@ -130,17 +130,11 @@ module barmeta_model #(
     end
 
     // CDAC: each capacitor dropped from VREF to ground takes its step off the top plate
-    function automatic real top_plate_p(input real held);
+    function automatic real top_plate(input real held, input bit negative);
         real level;
         level = held;
-        for (int k = 0; k < 7; k++) if (swp[k] === 1'b0) level -= step_p[k];
-        return level;
-    endfunction
-
-    function automatic real top_plate_n(input real held);
-        real level;
-        level = held;
-        for (int k = 0; k < 7; k++) if (swn[k] === 1'b0) level -= step_n[k];
+        for (int k = 0; k < 7; k++)
+            if (negative ? swn[k] === 1'b0 : swp[k] === 1'b0) level -= negative ? step_n[k] : step_p[k];
         return level;
     endfunction
 
@@ -154,8 +148,8 @@ module barmeta_model #(
 
     real trip_now, noise_now, t0_now, tau_now, v1_now, resolve_now, done_now, t_latest;
     always @(posedge clkc) begin
-        top_p = top_plate_p(held_p);
-        top_n = top_plate_n(held_n);
+        top_p = top_plate(held_p, 1'b0);
+        top_n = top_plate(held_n, 1'b1);
         common = (top_p + top_n) / 2;
         locate_cm(common);
         trip_now = trip_point[segment + 1] + share * (trip_point[segment] - trip_point[segment + 1]);

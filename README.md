@@ -43,8 +43,8 @@ staggered along a clock chain so that no stage conducts into the next one's rese
 
 The deadline's start gate is a scaled copy of the second stage on both preamp outputs, and a
 weak copy of the latch input follows it into seven minimum-length inverter stages loaded like
-the latch nodes, which slow down with tau over the corners; they give DL and, 0.4 to 0.6 ns
-later (placement bench, extracted, CI run of 417fc4f), DONE. On DL the detector captures READY (one latch output clearly high and
+the latch nodes, which slow down with tau over the corners; they give DL and, 0.34 to 0.57 ns
+later (placement bench, extracted, CI run of 4b0c1f3), DONE. On DL the detector captures READY (one latch output clearly high and
 the other clearly low) and the decision in a precharged capture beside the comparator. The
 conversion control loads `rdy ? bit : 1` on DONE and marks the decision forced when rdy is
 low. The default bit is 1.
@@ -73,64 +73,25 @@ and the output in cycle 11, where `valid` is high.
 
 ## Results
 
-Figures from the CI run of commit 417fc4f on a clean clone (`.ci/run` with an empty HOME,
-2026-12-25: 38 minutes and 246 CPU-minutes on 8 cores, last lines SIGNOFF OPEN for barmeta
-with only the pending rows open, SIGNOFF PASS for comparator, deadline and detector). The
-comparator, deadline and detector are their extracted layouts (capacitance) in every bench;
-the sampler and the CDAC are still schematics, so signoff marks the whole-converter rows "met
-on the schematic". Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and
-ff_hot (ff, 1.32 V, 85 C, passives bcs). Mismatch figures are least to greatest over the
-fixed-seed samples.
+The datasheet (doc/datasheet.rst) gives every figure by corner, with its source and run. The
+main ones, from the CI run named there:
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Comparator noise, .noise estimate, worst of eight common modes (extracted) | 1.2 mV rms | 0.31 | 0.24 | 0.35 | comp_noise |
-| Latch tau at 0.45 V and 2.3 mV, ss at -40 C and 85 C (extracted) | 60 ps | | 53.2, 54.4 and 45.5, 46.1 | | tau |
-| Bracket of the MSB trip point | 20 uV | 13.7 | 13.7 | 13.7 | metastability |
-| Flag at the trip point | 1 | 1 | 1 | 1 | metastability |
-| Decisions completed in the trip frame | 8 | 8 | 8 | 8 | metastability |
-| Code error at the trip point | 1 LSB | 0 | 0 | 0 | metastability |
-| Flag at +1 LSB | 0 | 0 | 0 | 0 | metastability |
-| Sampler SFDR, 4.84375 MHz, 64 held samples (schematic) | 60 dB | 90.6 | 81.7 | 91.7 | sampler |
-| Code error over 19 held levels (codes 1 to 254) | 1 LSB | 0 | 0 | 0 | convert |
-| Code error of the first frame after the supply ramp | 1 LSB | 0 | 0 | 0 | convert |
-| Analog supply and reference power | 120 uW | 104.3 |  |  | convert |
-| Offset sigma, 30 mismatch samples (stretch) | 3 mV | 2.27 |  |  | offset |
-| SNDR on the model, agreement, logic bench, flow | | pending | | | not built yet |
+| SNDR at 4.949 MHz, -0.5 dBFS, 4 mismatch samples | 47 dB | 49.27 to 49.34 | 49.28 to 49.34 | 49.32 to 49.38 | model |
+| Model against transistors, 64 frames of 4.84375 MHz | 1 LSB | 1 | | | tone |
+| Code error over 19 held levels, and after the supply ramp | 1 LSB | 0, 0 | 0, 0 | 0, 0 | transistors |
+| Comparator noise (.noise estimate, worst common mode) | 1.2 mV rms | 0.31 | 0.24 | 0.35 | extracted |
+| Latch tau at -40 C and 85 C | 60 ps | | 54.4, 46.1 | | extracted |
+| Residue resolving by DL, nominal and 10 samples | 0.1 to 1.5 mV | 0.17 to 0.53 | 0.32 to 1.48 | 0.28 to 1.15 | extracted |
+| Sampler SFDR | 60 dB | 90.6 | 81.7 | 91.7 | schematic |
+| Analog supply and reference power | 120 uW | 104.3 | | | transistors |
+| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
+| Routed slack, setup and hold (flow's slow and fast corners) | 0 ns | 0.31, 0.42 slow; 0.38, 0.15 fast | | | routed |
 
-The project's own rows, from the same run:
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Trip-point shift, 0.45 V to 2.3 mV, 10 samples | 3.5 mV | 0.10 to 1.00 | 0.01 to 1.34 | 0.15 to 1.00 |
-| Residue resolving by DL, 0.45 V, above the trip | 0.1 to 1.5 mV | 0.28 | 0.53 | 0.53 |
-| The same over 10 samples | 0.1 to 1.5 mV | 0.19 to 0.47 | 0.32 to 0.89 | 0.36 to 0.89 |
-| Residue resolving by DL, 0.45 V, below the trip | 0.1 to 1.5 mV | 0.22 | 0.47 | 0.41 |
-| The same over 10 samples | 0.1 to 1.5 mV | 0.17 to 0.28 | 0.32 to 0.69 | 0.28 to 0.53 |
-| Residue resolving by DL, 55 mV, above the trip | 0.1 to 1.5 mV | 0.32 | 0.89 | 0.61 |
-| The same over 10 samples | 0.1 to 1.5 mV | 0.22 to 0.53 | 0.61 to 1.31 | 0.41 to 1.01 |
-| Residue resolving by DL, 55 mV, below the trip | 0.1 to 1.5 mV | 0.28 | 0.78 | 0.53 |
-| The same over 10 samples | 0.1 to 1.5 mV | 0.19 to 0.36 | 0.61 to 1.15 | 0.36 to 0.69 |
-| Residue resolving by DL, 2.3 mV, above the trip | 0.1 to 1.5 mV | 0.36 | 1.01 | 0.69 |
-| The same over 10 samples | 0.1 to 1.5 mV | 0.25 to 0.53 | 0.69 to 1.48 | 0.47 to 1.15 |
-| Residue resolving by DL, 2.3 mV, below the trip | 0.1 to 1.5 mV | 0.32 | 0.89 | 0.61 |
-| The same over 10 samples | 0.1 to 1.5 mV | 0.22 to 0.41 | 0.61 to 1.31 | 0.36 to 0.78 |
-| DL after CLKC, MSB common mode, 1 LSB | 2 ns | 0.91 | 1.68 | 0.64 |
-| DL after CLKC, full scale, inp high | 2 ns | 0.73 | 1.08 | 0.55 |
-| DL after CLKC, full scale, inn high | 2 ns | 0.73 | 1.08 | 0.55 |
-| Unready or wrong captures, levels left in reset | 0 | 0 | 0 | 0 |
-| Forced decisions in the convert bench | 0 | 0 | 0 | 0 |
-| Largest residue of a forced decision | 1 LSB | 0 | 0 | 0 |
-| Wrong levels after clkc at mid-rail | 0 | 0 | 0 | 0 |
-| Bias at the first MSB decision against the last | 5 mV | 0.37 | 0.31 | 0.35 |
-| Metastability rows over 4 samples at tt: bracket, flag, bits, code error, flag at +1 LSB | as the locked rows | 13.7; 1; 8; 0; 0 | | |
-
-Between the first and the last decision's common modes (0.45 V and 2.3 mV) the trip point moves
-by at most 1.34 mV in any sample (row offset_shift, 3.5 mV), and the residue that just
-resolves by DL stays within 0.17 to 1.48 mV. No decision of the convert bench was forced at any corner.
-tau at ss, 1.08 V and -40 C is 54.4 ps extracted, under the 60 ps row but above the plan's
-40 ps budget (signoff/pending, tau-budget; doc/failures.rst). The same benches at the
-crossings of the ranges are in doc/crossings.rst.
+Figures from the CI run of commit 4b0c1f3 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-25: 44 minutes and 316 CPU-minutes on 8 cores; SIGNOFF PASS for barmeta, with 53 of
+53 spec items and 3 of 3 planted faults caught, and for comparator, deadline and detector).
 
 The plot below is the MSB cycle of the trip frame at tt (metastability bench, extracted
 comparator, deadline and detector, `signoff sim`): the latch decides just after DL has
@@ -147,7 +108,7 @@ LVS, capacitance extraction and one bench on the block alone), and the converter
 use their extracted netlists. layout/rules.py measures LU.b and the wide-metal spacing rules
 on the three layouts (`make layout-rules`).
 
-Sizes and areas from `make layout` in the CI run of 417fc4f.
+Sizes and areas from `make layout` in the CI run of 4b0c1f3.
 
 | Cell | Size | Area | Matching |
 |---|---|---|---|
@@ -162,18 +123,34 @@ Sizes and areas from `make layout` in the CI run of 417fc4f.
 Two commands set up a fresh machine and run the main job and the tests:
 
     make sim     # the whole converter at the typical corner, drawn cells extracted: codes and figures
-    make test    # unit tests of the measurements and the frame test of the conversion control
+    make test    # unit tests of the measurements, the frame test of the conversion control
 
 Both build what they need: a Python environment in build/venv (numpy, scipy, pytest,
-matplotlib, klayout and the project's `measure` package), the Icarus builds of the conversion
-control in build/rtl and, for `make sim`, the drawn cells in build/gds. CI runs `.ci/run`.
+matplotlib, klayout and the project's `measure` and `model` packages), the Icarus builds of
+the conversion control and of the model's testbenches in build/rtl and build/model and, for
+`make sim`, the drawn cells in build/gds. CI runs `.ci/run`.
 
-The project needs `signoff`, the sign-off command installed on this machine. Only a last line
-of SIGNOFF PASS from `signoff run signoff/barmeta.toml` is signed off. Items not met or not
-built yet are listed in signoff/pending, which CI prints.
+The project needs tools that come with this machine: `signoff`, the sign-off command,
+OpenROAD with the stock OpenROAD-flow-scripts in $FLOW_HOME (the flow bench), ngspice,
+Icarus Verilog and KLayout. Only a last line of SIGNOFF PASS from
+`signoff run signoff/barmeta.toml` is signed off. Items not met or not built yet are listed
+in signoff/pending, which CI prints.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| comp_noise, tau, offset, placement, midrail | comparator, deadline and detector, extracted | comp_noise, tau, offset_sigma, offset_shift, placement_*, deadline_*, midrail_reset |
+| sampler, cdac | samplers and CDACs on the comparator | sampler_sfdr, cdac_full_scale, cdac_weights |
+| convert, metastability | whole converter with sar_ctrl co-simulated in Icarus | convert*, startup, power, bias_startup, meta_* |
+| model | block runs at the corner and sample, then the model on 4096 frames | sndr, sndr_stretch, sndr_nominal, model_placement_* |
+| tone | 64 frames of the whole converter against the model | agreement |
+| logic | sar_ctrl around the model in Icarus, with the reset cases | logic_bench, logic_reset |
+| flow | stock OpenROAD flow of sar_ctrl, slow and fast corners | flow_drc, slack_*, logic_power, area_logic |
 
 ## Documents
 
 - doc/design_review.rst: findings of the reviews of the plan and what covers each.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/datasheet.rst: the converter's characteristics, spectra, placement, layouts, power and
+  open items.
+- doc/flow.rst: the conversion control's stock OpenROAD flow and its constraints.
 - doc/crossings.rst: the blocks' shortest benches at the crossings of the ranges (`make crossings`).
