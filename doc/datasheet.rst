@@ -75,7 +75,8 @@ Electrical characteristics
 --------------------------
 
 All figures below come from the CI run of commit 4b0c1f3 (``.ci/run`` on a clean clone,
-2026-12-25), unless a row says otherwise. The comparator, deadline and detector are their
+2026-12-25), unless a row says otherwise; the CI run of 55233a8 gave the same figures to the
+last digit. The comparator, deadline and detector are their
 extracted layouts (capacitance) in every bench; the sampler and the CDAC are schematics, so
 a whole-converter figure is from transistors with those two blocks on their schematics.
 Model figures come from the model with its parameters from block runs at the same corner.
@@ -487,7 +488,8 @@ signoff/pending lists what is still open:
 - layout-core: the comparator, deadline and detector are drawn and extracted one by one, not
   yet placed as one core; the sampler and CDAC are not drawn.
 - routed-done: the routed conversion control delays done by a delay cell (0.6 ns slow), so
-  the DAC moves later on silicon than in the co-simulated benches, which run the RTL.
+  the DAC moves later on silicon than in the co-simulated benches, which run the RTL. A
+  convert run with DONE a further 1.0 ns late kept 0 LSB error at ss_cold and tt.
 - ci-budget: CI takes more CPU time than its aim.
 
 In reset clkc stays high until the next falling edge of clk if reset is asserted while it is

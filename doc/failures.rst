@@ -297,4 +297,7 @@ leads done by 0.4 ns at worst, which must hold the input buffer, the bit select 
 register's setup; the routed block was 0.20 ns short at the slow corner even with faster
 synthesis and small drivers. Fix: the flow places a delay cell ahead of done's tree (0.6 ns
 slow, 0.25 ns fast), and the DAC lines move that much later on silicon than in the
-co-simulated benches (signoff/pending, routed-done).
+co-simulated benches (signoff/pending, routed-done). To see that the DAC still settles, the
+convert bench was run by hand on a copy whose bridge delays DONE by a further 1.0 ns
+(``signoff sim`` at ss_cold and tt, commit 55233a8 with that one change): 0 LSB code error
+over the 19 held levels and after the supply ramp, and no forced decision, at both corners.

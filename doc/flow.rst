@@ -1,5 +1,5 @@
 Logic flow
-----------
+==========
 
 The conversion control (``rtl/sar_ctrl.sv``) is placed and routed by the stock
 OpenROAD-flow-scripts flow for ihp-sg13g2. ``bash flow/flow.sh``, from the project root, runs
@@ -59,9 +59,9 @@ clock gate holds clkc low, so the path from rst_n to the done registers is false
 report carries a derate of 0.95 early and 1.05 late, and clk has an uncertainty of 0.1 ns for
 setup and 0.05 ns for hold.
 
-The figures below come from ``bash flow/flow.sh`` on the tree at db5112e with the ``flow/``
-files added, with OpenROAD 26Q2 and Yosys 0.69. The run took 63 s of wall time and 64 s of
-CPU time on one core.
+The figures below come from the flow bench in the CI run of commit 4b0c1f3 (the same as
+earlier runs of ``bash flow/flow.sh`` by hand), with OpenROAD 26Q2 and Yosys 0.69. A run
+takes about 63 s of wall time and 64 s of CPU time on one core.
 
 .. list-table:: Flow figures
    :header-rows: 1
