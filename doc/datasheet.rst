@@ -397,7 +397,7 @@ sample.
 
 Between the measured common modes the trip point and the noise follow straight lines, and
 the timing follows a straight line in the logarithm of the common mode. A decision is
-captured when its decision time, t0 + tau ln(V1/|r|), is no later than that of the residue
+captured when its decision time, ``t0 + tau ln(V1/|r|)``, is no later than that of the residue
 that just resolves by DL, so the model's resolving residue is the placement bench's.
 An unready decision leaves rdy low and the bit unknown, and sar_ctrl loads the default.
 
