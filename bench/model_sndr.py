@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.codes import LSB
+from measure.codes import LSB, forced_decisions
 from measure.spectra import enob, sfdr_db, sndr_db
 from model import fit, run
 
@@ -44,7 +44,7 @@ print(f"tone {frequency / 1e6:.4f} MHz at {LEVEL_DBFS} dBFS, {FRAMES} frames, no
 print(f"sndr_db = {sndr:.2f}")
 print(f"sfdr_db = {sfdr_db(codes, SIGNAL_BIN):.2f}")
 print(f"enob = {enob(sndr):.2f}")
-print(f"forced_decisions = {sum(bin(word).count('1') for word in forced)}")
+print(f"forced_decisions = {forced_decisions(forced)}")
 inner = np.bincount(codes, minlength=256)[codes.min() + 1:codes.max()]
 print(f"missing_codes = {int(np.sum(inner == 0))}")
 

@@ -301,3 +301,11 @@ co-simulated benches (signoff/pending, routed-done). To see that the DAC still s
 convert bench was run by hand on a copy whose bridge delays DONE by a further 1.0 ns
 (``signoff sim`` at ss_cold and tt, commit 55233a8 with that one change): 0 LSB code error
 over the 19 held levels and after the supply ramp, and no forced decision, at both corners.
+
+**The model bench's runs waited on each other while holding job slots.** The first model
+bench simulated each corner's shared blocks (noise, tau, placement, sampler) one after the
+other in whichever run took the corner's lock, and the corner's other runs waited for it.
+In the CI run of b04b036 eight jobs ran at once and most of them were waiting, so two
+simulators were busy on eight cores; the run was stopped after 13 minutes. Fix: the waiting
+runs simulate their own offsets and CDAC steps first, and the run holding the lock
+simulates the four shared blocks side by side (CI of 4b0c1f3: 44 minutes in all).

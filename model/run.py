@@ -10,7 +10,6 @@ from . import fit
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "build/model/model_tb.vvp"
 FRAME = 100e-9
-PERIOD = FRAME / 12
 
 
 def convert(values, folder, frames, frequency, amplitude, delay=0.0, seed=1):
@@ -39,10 +38,10 @@ def first_hold(values, folder):
 
 
 def resolving_residue(values, index):
-    """Residue whose decision time is the latest that DL still captures, at the tau bench's
-    common mode number index, V; it is the placement bench's by construction."""
-    latest = values["t0"][index] + values["tau"][index] * np.log(values["v1"][index] / values["resolve"][index])
-    return values["v1"][index] * np.exp(-(latest - values["t0"][index]) / values["tau"][index])
+    """Residue that just resolves by DL at the tau bench's common mode number index, V. The
+    model captures a decision when its decision time is no later than this residue's, so the
+    figure is the placement bench's, read back from the parameters the model runs on."""
+    return values["resolve"][index]
 
 
 def tone_codes(samples, directory, values):
