@@ -276,8 +276,9 @@ Model and its views
 
 **The model's deadline read from the latch's outputs was 80 ps early.** The first model took
 each decision as ready when its decision time (outp - outn reaching vdd/2 in the tau bench)
-came before DL. At tt that put the residue resolving by DL at 12 uV against 0.28 mV in the
-placement bench, so the model would almost never have forced a decision. The detector needs
+came before DL. At tt that put the residue resolving by DL at 12 uV (tau bench run by hand
+with ``signoff sim``, extracted comparator, deadline and detector) against 0.28 mV in the
+placement bench (CI of 417fc4f, extracted), so the model would almost never have forced a decision. The detector needs
 about 80 ps after that point before DL closes its capture, which the latch's outputs alone
 do not show (the capture's own node crosses vdd/2 only after DL, as its hold loop finishes
 it). Fix: the model takes DL and the residue that just resolves by DL from the placement
@@ -288,14 +289,15 @@ tone bench compares the rest.
 **The CDAC bench drove its top plates below ground.** Its first version sampled both inputs
 at 0.45 V and dropped every capacitor of one half in turn, which takes that top plate to
 -0.44 V, where the sampler's drain junction clamps it; the lower steps read 104 mV in place of
-112 mV and -2 mV in place of 7 mV. Fix: sample both inputs at 0.9 V, so that each top plate
+112 mV and -2 mV in place of 7 mV (run by hand at tt, schematic sampler and CDAC, extracted
+comparator). Fix: sample both inputs at 0.9 V, so that each top plate
 falls through all seven steps to just above ground, the path of one side under a full-scale
 input.
 
 **The conversion control missed setup from the detector's latch at the slow corner.** DL
 leads done by 0.4 ns at worst, which must hold the input buffer, the bit select and the
 register's setup; the routed block was 0.20 ns short at the slow corner even with faster
-synthesis and small drivers. Fix: the flow places a delay cell ahead of done's tree (0.6 ns
+synthesis and small drivers (flow runs by hand, routed netlist at the slow Liberty corner). Fix: the flow places a delay cell ahead of done's tree (0.6 ns
 slow, 0.25 ns fast), and the DAC lines move that much later on silicon than in the
 co-simulated benches (signoff/pending, routed-done). To see that the DAC still settles, the
 convert bench was run by hand on a copy whose bridge delays DONE by a further 1.0 ns
