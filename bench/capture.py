@@ -1,0 +1,327 @@
+"""Capture bench: the detector's regeneration after DL, the band of latch decision times that
+leaves rdy or bit in transition at the register, and the mean time between such events.
+
+The comparator, deadline and detector run first at the last decision's common mode, which
+resolves the largest residue by DL: the trip point, the latch's tau from two residues, and
+the latch outputs, DL and DONE of a 1 mV decision. The detector then runs alone on those
+recorded waveforms with the latch's edge moved in time: its boundary (the latest edge still
+captured as ready) is found by bisection, and the settling of rdy and bit is timed at 10 ps,
+1 ps and 100 fs on both sides of it, for a decision of either sign.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import capture, ngspice
+from measure.wrdata import read_table
+
+directory = Path(os.environ["SIGNOFF_DIR"])
+vdd = float(os.environ["SIGNOFF_VDD"])
+process = os.environ["SIGNOFF_PROCESS"]
+half = vdd / 2
+
+LIBERTY = {"ss": "slow_1p08V_125C", "tt": "typ_1p20V_25C", "ff": "fast_1p32V_m40C"}
+REGISTER = ("sg13g2_dfrbp_1", "D")
+RATE = 10e6
+CLOCK = 0.5e-9
+STEP = "5p"
+COMMON_MODE = 2.3e-3                 # the last decision, which resolves the largest residue
+TRIP_BRACKET = 20e-3
+TRIP_TOLERANCE = 20e-6
+RESIDUES = (1e-3, 0.25e-3)
+SHIFT_BRACKET = 0.4e-9
+BOUNDARY_TOLERANCE = 1e-14
+DISTANCES = np.array([1e-11, 1e-12, 1e-13])
+SETTLE = 1.5e-9                      # record after DONE
+
+WHOLE = """\
+vdd vdd 0 {{vdd}}
+vtop_p top_p 0 {positive!r}
+vtop_n top_n 0 {negative!r}
+rinp top_p inp 50
+rinn top_n inn 50
+vclk clock 0 pulse(0 {{vdd}} {clock!r} 100p 100p 4.07n 8.33n)
+rclk clock clkc 50
+xcomparator inp inn clkc outp outn prep pren vdd 0 comparator
+xdeadline prep pren clkc dl done vdd 0 deadline
+xdetector outp outn dl clkc rdy bit vdd 0 detector
+* next stage: a standard-cell input and its wire on each logic output (estimate)
+cw_done done 0 3f
+cw_rdy rdy 0 3f
+cw_bit bit 0 3f
+"""
+
+# the recorded latch outputs and DL, each through the output resistance of its driver
+DRIVEN = """\
+vdd vdd 0 {{vdd}}
+vclk clock 0 pulse(0 {{vdd}} {clock!r} 100p 100p 4.07n 8.33n)
+rclk clock clkc 50
+vdl dl_s 0 pwl({dl})
+rdl dl_s dl 1k
+vp outp_s 0 pwl({outp})
+rp outp_s outp 500
+vn outn_s 0 pwl({outn})
+rn outn_s outn 500
+xdetector outp outn dl clkc rdy bit vdd 0 detector
+cw_rdy rdy 0 3f
+cw_bit bit 0 3f
+"""
+
+SIGN = """\
+stop when v(outp) > {high!r}
+stop when v(outn) > {high!r}
+tran 10p 3.5n
+let diff = v(outp) - v(outn)
+let sign = diff[length(diff) - 1]
+echo "sign = $&sign"
+"""
+
+RECORD = """\
+stop when v(done) > {high!r}
+tran {step} 3.5n
+wrdata waves.txt v(outp) v(outn) v(dl) v(done) v(rdy)
+"""
+
+
+def deck(name, fixture, control, saved):
+    folder = directory / name
+    folder.mkdir(exist_ok=True)
+    lines = [
+        f"* capture run {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        fixture,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"save {' '.join(saved)}",
+        control,
+        ".endc",
+        ".end",
+    ]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    try:
+        return folder, ngspice.run(folder)
+    except ngspice.SimulationError as error:
+        sys.exit(str(error))
+
+
+def table(folder, names):
+    try:
+        return read_table(folder / "waves.txt", names)
+    except (OSError, ValueError) as error:
+        sys.exit(f"{folder.name}: {error}")
+
+
+def crossing(waves, name, level, start=0.0):
+    """First rising crossing of level after start, s."""
+    times, values = waves["time"], waves[name]
+    above = (values >= level) & (times >= start)
+    index = int(np.argmax(above))
+    if not above[index] or index == 0:
+        sys.exit(f"{name} never rises through {level:.3f} V")
+    t0, t1, v0, v1 = times[index - 1], times[index], values[index - 1], values[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def slew(waves, name):
+    return crossing(waves, name, 0.8 * vdd) - crossing(waves, name, 0.2 * vdd)
+
+
+# the whole decision at the last decision's common mode
+
+def whole(name, difference, control, saved):
+    fixture = WHOLE.format(positive=COMMON_MODE + difference / 2, negative=COMMON_MODE - difference / 2, clock=CLOCK)
+    return deck(name, fixture, control, saved)
+
+
+def positive(difference, name):
+    _, log = whole(name, difference, SIGN.format(high=0.8 * vdd), ["v(outp)", "v(outn)"])
+    values = dict(ngspice.figures(log))
+    if "sign" not in values:
+        sys.exit(f"{name} gave no sign")
+    return values["sign"] > 0
+
+
+low, high = -TRIP_BRACKET, TRIP_BRACKET
+if positive(low, "trip_low") or not positive(high, "trip_high"):
+    sys.exit(f"the trip point at {COMMON_MODE * 1e3:g} mV is not within {TRIP_BRACKET * 1e3:g} mV")
+run = 0
+while high - low > TRIP_TOLERANCE:
+    middle = (low + high) / 2
+    if positive(middle, f"trip_{run}"):
+        high = middle
+    else:
+        low = middle
+    run += 1
+trip = (low + high) / 2
+
+recorded = []
+names = ["v(outp)", "v(outn)", "v(dl)", "v(done)", "v(rdy)"]
+for index, residue in enumerate(RESIDUES):
+    folder, _ = whole(f"latch_{index}", trip + residue, RECORD.format(step=STEP, high=0.95 * vdd), names)
+    recorded.append(table(folder, names))
+edges = [crossing(waves, "v(outp)", half) for waves in recorded]
+latch_tau = (edges[1] - edges[0]) / math.log(RESIDUES[0] / RESIDUES[1])
+if latch_tau <= 0:
+    sys.exit("the latch decided a smaller residue sooner")
+reference = recorded[0]
+t_dl = crossing(reference, "v(dl)", half)
+t_done = crossing(reference, "v(done)", half)
+if reference["v(rdy)"][-1] < half:
+    sys.exit(f"a residue of {RESIDUES[0] * 1e3:g} mV is not ready at DONE")
+print(f"latch_tau_ps = {latch_tau * 1e12:.2f}")
+print(f"dl_ns = {(t_dl - CLOCK) * 1e9:.4f}")
+print(f"done_after_dl_ps = {(t_done - t_dl) * 1e12:.2f}")
+
+# register window at the matching Liberty corner, at the detector's and DONE's own transitions
+library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" / \
+    f"sg13g2_stdcell_{LIBERTY[process]}.lib"
+try:
+    setup, hold = capture.register_window(library, *REGISTER, slew(reference, "v(rdy)") * 1e9,
+                                          slew(reference, "v(done)") * 1e9)
+except (OSError, ValueError) as error:
+    sys.exit(f"register window: {error}")
+window_start = t_done - setup * 1e-9
+print(f"setup_ps = {setup * 1e3:.1f}")
+print(f"hold_ps = {hold * 1e3:.1f}")
+print(f"available_ps = {(window_start - t_dl) * 1e12:.1f}")
+
+# the detector alone on the recorded waveforms
+
+END = t_done + SETTLE
+times = reference["time"]
+keep = times <= END
+
+
+def simplified(values, tolerance):
+    """Indices of the recorded points that keep a waveform within tolerance (V) when joined
+    by straight lines, so that the sources carry few breakpoints."""
+    chosen, start = [0], 0
+    last = int(np.count_nonzero(keep)) - 1
+    while start < last:
+        end = start + 1
+        while end < last:
+            span = slice(start, end + 2)
+            line = np.interp(times[span], [times[start], times[end + 1]], [values[start], values[end + 1]])
+            if np.max(np.abs(line - values[span])) > tolerance:
+                break
+            end += 1
+        chosen.append(end)
+        start = end
+    return chosen
+
+
+def source(values, shift=0.0):
+    """PWL points of a recorded waveform moved later by shift, held at its ends."""
+    chosen = simplified(values, 1e-3)
+    moved = times[chosen] + shift
+    held = values[chosen]
+    inside = (moved > 0) & (moved < END)
+    points = [(0.0, held[inside][0] if shift > 0 else held[0])]
+    points += list(zip(moved[inside], held[inside]))
+    points.append((END + 1e-9, held[inside][-1]))
+    pairs = [f"{float(t)!r} {float(v)!r}" for t, v in points]
+    return "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+
+
+def driven(name, side, shift):
+    """The detector with the recorded decision moved `shift` later; side n swaps the outputs."""
+    rising, staying = source(reference["v(outp)"], shift), source(reference["v(outn)"], shift)
+    outp, outn = (rising, staying) if side == "p" else (staying, rising)
+    fixture = DRIVEN.format(clock=CLOCK, dl=source(reference["v(dl)"]), outp=outp, outn=outn)
+    names = ["v(rdy)", "v(bit)"]
+    folder, _ = deck(name, fixture, "\n".join([f"tran {STEP} {END!r}", f"wrdata waves.txt {' '.join(names)}"]), names)
+    return table(folder, names)
+
+
+def ready(waves):
+    return waves["v(rdy)"][-1] > half
+
+
+def settling(waves):
+    """Settling time of rdy and of bit after DL, the later of the two, s; nan when one is still
+    between the thresholds at the end of the run."""
+    try:
+        return max(capture.settling_time(waves["time"], waves[name], vdd, t_dl) for name in ("v(rdy)", "v(bit)"))
+    except capture.Unsettled:
+        return math.nan
+    except ValueError as error:
+        sys.exit(f"settling: {error}")
+
+
+results = {}
+for side in ("p", "n"):
+    early, late = 0.0, SHIFT_BRACKET
+    first = driven(f"{side}_bracket_early", side, early)
+    if not ready(first) or (first["v(bit)"][-1] > half) != (side == "p"):
+        sys.exit(f"side {side}: the recorded decision is not captured with its bit")
+    if ready(driven(f"{side}_bracket_late", side, late)):
+        sys.exit(f"side {side}: a decision {late * 1e12:.0f} ps later is still captured")
+    run = 0
+    while late - early > BOUNDARY_TOLERANCE:
+        middle = (early + late) / 2
+        if ready(driven(f"{side}_boundary_{run}", side, middle)):
+            early = middle
+        else:
+            late = middle
+        run += 1
+    boundary = (early + late) / 2
+
+    settled = []
+    for sign, label in ((-1, "ready"), (1, "unready")):
+        found = []
+        for index, distance in enumerate(DISTANCES):
+            waves = driven(f"{side}_{label}_{index}", side, boundary + sign * distance)
+            if ready(waves) != (sign < 0):
+                sys.exit(f"side {side}: a decision {distance * 1e15:g} fs {'before' if sign < 0 else 'after'} "
+                         "the boundary settles on the wrong side")
+            found.append(settling(waves))
+        settled.append(np.array(found))
+    results[side] = (boundary, settled)
+
+# time constant, band and the residue on each boundary
+taus, worst_fit, swept, rate = [], 0.0, 0, []
+for side, (boundary, settled) in results.items():
+    edge = edges[0] + boundary
+    resolving = RESIDUES[0] * math.exp(-boundary / latch_tau)
+    print(f"boundary_{side}_after_dl_ps = {(edge - t_dl) * 1e12:.3f}")
+    print(f"resolving_{side}_mv = {resolving * 1e3:.4f}")
+    for label, found in zip(("ready", "unready"), settled):
+        if np.all(found <= t_dl):
+            # neither output left its rail after DL on this side: it has no band
+            print(f"tau_{side}_{label}_ps = 0")
+            continue
+        # a run still unsettled at its end is in the band; the fit takes the others
+        settled_runs = np.isfinite(found)
+        swept += int(np.any(~settled_runs))
+        if np.count_nonzero(settled_runs) < 2:
+            sys.exit(f"side {side}: fewer than two {label} runs settled within {SETTLE * 1e9:g} ns of DONE")
+        tau, intercept, worst = capture.hang_fit(DISTANCES[settled_runs], found[settled_runs])
+        taus.append(tau)
+        worst_fit = max(worst_fit, worst / tau if tau > 0 else 0.0)
+        swept += int(np.any(found[settled_runs] > window_start))
+        if tau > 0:
+            rate.append((capture.log_band(tau, intercept, window_start), resolving))
+        print(f"tau_{side}_{label}_ps = {tau * 1e12:.2f}")
+
+tau_capture = max(taus)
+print(f"tau_capture_ps = {tau_capture * 1e12:.2f}")
+print(f"fit_deviation = {worst_fit:.3f}")
+print(f"band_swept = {swept}")
+if not rate:
+    sys.exit("no side of the capture regenerates")
+try:
+    years = capture.log10_mtbf_years([band for band, _ in rate], [residue for _, residue in rate], latch_tau, RATE,
+                                     capture.residue_density())
+except ValueError as error:
+    sys.exit(f"mtbf: {error}")
+largest = max(band for band, _ in rate)
+print(f"band_log10_s = {(largest + math.log(sum(math.exp(band - largest) for band, _ in rate))) / math.log(10):.2f}")
+print(f"mtbf_log10_years = {years:.2f}")
