@@ -10,7 +10,7 @@ SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv rtl layout layout-rules layout-png test sim signoff crossings clean
+.PHONY: all venv rtl layout layout-rules layout-png test sim signoff crossings placement-stats clean
 
 all: venv rtl layout
 
@@ -103,6 +103,20 @@ crossings: venv rtl layout
 	done ) & done; wait
 	grep -h "^[a-z_]* [a-z_]*:" build/crossings/*.txt
 	test ! -e build/crossings/failed
+
+# residue resolving by DL over 30 mismatch samples at each corner, outside CI; the table goes to
+# build/placement_stats.rst whatever it shows, and make fails when a mean +- 3 sigma leaves
+# 0.1 to 1.5 mV
+STATS_CORNERS := tt ss_cold ff_hot
+
+placement-stats: venv rtl layout
+	@mkdir -p build/placement_stats
+	for corner in $(STATS_CORNERS); do \
+	  signoff sim signoff/barmeta.toml placement --corner $$corner --samples 30 --out build/placement_stats/$$corner.sim \
+	    > build/placement_stats/$$corner.txt 2>&1 || true; \
+	done
+	$(VENV)/bin/python scripts/placement_stats.py build/placement_stats $(STATS_CORNERS) > build/placement_stats.rst; \
+	  status=$$?; cat build/placement_stats.rst; exit $$status
 
 signoff: venv rtl layout
 	for config in signoff/barmeta.toml signoff/comparator.toml signoff/deadline.toml signoff/detector.toml; do signoff run $$config; done

@@ -153,5 +153,8 @@ print(f"trip_uv = {trip * 1e6:.2f}")
 print(f"flag_at_trip = {trip_frame.forced >> 7 & 1}")
 print(f"bits_in_frame = {completed(trip_waves, trip_frames)}")
 print(f"code_error_lsb = {min(abs(trip_frame.code - 127), abs(trip_frame.code - 128))}")
+# The +1 LSB input sits on the 128/129 transition, so its LSB decision is forced and the flag
+# pin is high in that frame (tt: code 129, forced 00000001). The row reads the MSB decision's
+# own forced bit; the flag pin low away from any threshold is the convert bench's.
 print(f"flag_at_1lsb = {quiet_frame.forced >> 7 & 1}")
 print(f"trip_forced_low_bits = {trip_frame.forced & 0x7f}")

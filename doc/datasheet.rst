@@ -272,7 +272,7 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot 
      - 0.57
      - 0.34
      - extracted, placement
-   * - MSB trip bracket; flag at the trip; decisions in the trip frame; code error; flag at +1 LSB
+   * - MSB trip bracket; MSB forced at the trip; decisions in the trip frame; code error; MSB forced at +1 LSB
      - 20 uV; 1; 8; 1 LSB; 0
      - 13.7; 1; 8; 0; 0
      - 13.7; 1; 8; 0; 0
@@ -296,6 +296,102 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot 
      - 0.31
      - 0.35
      - transistors, convert
+
+The metastability rows read forced[7], the MSB decision's own forced bit. At the trip point
+plus 1 LSB the input sits on the 128/129 code transition, so the last decision is forced and
+the flag pin is high in that frame (tt: code 129, forced 00000001). The flag pin stays low
+with no residue near a threshold, as the convert bench shows at the code centres (no forced
+decision over its 19 levels). forced_residue guards those levels: with convert_forced met it
+can only fail if a later change forces a held level with a residue above 1 LSB. The cost of a
+forced bit on transistors is shown at the MSB by the metastability bench's code error.
+
+Capture and the register
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's capture is the first stage of a synchroniser whose second is the
+DONE-clocked register. A latch edge that lands near the capture's boundary (the latest edge
+still captured as ready) leaves rdy or bit hanging, and the capture regenerates it with its
+own time constant tau_c. The capture bench times the settling of rdy and bit (the last time
+either lies between 10% and 90% of vdd) for latch edges 10 ps, 1 ps and 100 fs before and
+after the boundary, fits ``t = c - tau_c ln(d)`` on each side, and counts a register input
+in transition when that settling passes the start of the register's setup window. The band
+of edge times that does so is ``exp((c - t_w) / tau_c)`` on each side, with
+``t_w = t_DONE - t_setup``; it is far too narrow to sweep, so it comes from the fit. Each
+band holds residues of width ``band r_b / tau`` at the residue r_b whose edge lands on the
+boundary, and the mean time between events is
+
+``MTBF = 1 / (f_s p sum(band_i r_b,i / tau))``
+
+with f_s = 10 MS/s and p = 255 / 1.8 V, the density at zero residue summed over the eight
+decisions for inputs spread evenly over full scale (decision k sees a residue spread over
+1.8 V / 2^(k-1)).
+
+.. list-table:: Inputs of the mean time and where they come from
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Input
+     - Source
+   * - tau, r_b
+     - the comparator, deadline and detector at the last decision's common mode (2.3 mV),
+       which resolves the largest residue by DL: trip point by bisection, tau from the latch
+       edges at 1 mV and 0.25 mV, r_b from the edge shift that reaches the boundary. Using it
+       for all eight decisions overstates the rate.
+   * - tau_c, c, boundary
+     - the detector alone, driven by the recorded latch outputs and DL of the 1 mV decision,
+       moved in time; side n swaps the outputs
+   * - t_setup
+     - the kit's Liberty for sg13g2_dfrbp_1 (pin D against CLK) at the matching corner
+       (slow_1p08V_125C, typ_1p20V_25C, fast_1p32V_m40C), the larger of its rise and fall
+       constraint at the measured transitions of rdy and DONE. DONE is taken at the analog
+       pin, ahead of the routed logic's delay cell, which leaves the band wider than on
+       silicon.
+
+.. list-table:: Capture of today's detector (capture bench, extracted, ``signoff sim`` at e7f10af, nominal)
+   :header-rows: 1
+   :widths: 40 10 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Capture time constant tau_c, p and n side
+     -
+     - 70.2, 61.8 ps
+     - 244.2, 234.6 ps
+     - 35.8, 31.4 ps
+   * - Latch tau at 2.3 mV
+     -
+     - 26.0 ps
+     - 53.3 ps
+     - 18.6 ps
+   * - DONE after DL; register setup
+     -
+     - 417, 116 ps
+     - 568, 198 ps
+     - 338, 75 ps
+   * - Boundary after DL, p side; r_b
+     -
+     - -88 ps; 0.36 mV
+     - -177 ps; 0.83 mV
+     - -56 ps; 0.71 mV
+   * - Band of edge times, both sides
+     -
+     - 10^-10.56 s
+     - 10^-10.28 s
+     - 10^-11.41 s
+   * - Mean time between register inputs in transition
+     - 10^3 years
+     - 10^-13.19 years (one conversion in 20)
+     - 10^-13.54 years (one in 9)
+     - 10^-12.78 years (one in 52)
+
+Today's capture misses the row at every corner: a precharged node cut at DL and a weak hold
+loop barely regenerate, most of all at ss, 1.08 V and -40 C, where the minimum-length
+thresholds add up to more than the supply. The rows stand in signoff/pending, with the
+attempts at a regenerating capture in doc/failures.rst. Either value of a hanging rdy costs
+at most 1 LSB (the residue is below r_b), so no converter row fails on it.
 
 .. list-table:: Conversion control
    :header-rows: 1
@@ -491,6 +587,8 @@ signoff/pending lists what is still open:
   the DAC moves later on silicon than in the co-simulated benches, which run the RTL. A
   convert run with DONE a further 1.0 ns late kept 0 LSB error at ss_cold and tt.
 - ci-budget: CI takes more CPU time than its aim.
+- capture_mtbf, capture-regenerating: the capture hands the register rdy or bit in
+  transition far more often than once in 1000 years (see Capture and the register).
 
 In reset clkc stays high until the next falling edge of clk if reset is asserted while it is
 high, because the clock gate keeps its enable; it is low from that edge on.

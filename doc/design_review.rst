@@ -217,3 +217,84 @@ The second comparator keeps the block's ports and its place in the plan: the pre
 integrates into a cross-coupled latch, whose inputs are entered through the NMOS stage. The
 deadline keeps its ports; its start gate now copies the second stage. The bias added with
 the tail has no loop, and its start-up is the row bias_startup of the convert bench.
+
+Review of the signed-off converter
+----------------------------------
+
+The clean-clone CI of 9e8de84 was run again, its figures compared with the closing notes,
+the netlists of the second comparator, the deadline and the detector read, and the
+placement runs near the resolving residue run again with rdy read around DONE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The capture (a precharged node cut at DL and a weak hold loop) barely regenerates.
+       At ss_cold and the last decision's common mode, rdy is between 25% and 75% of vdd at
+       DONE for residues 0.97 to 1.04 mV above the trip point, though the latch has
+       decided 190 ps before DL. The co-simulation's bridges read rdy at vdd/2 and cannot
+       show it.
+     - Serious
+     - Open. The capture bench measures it: the capture's own time constant is 36, 70 and
+       245 ps at ff_hot, tt and ss_cold, and a register input is in transition in about
+       one conversion in ten. Three attempts at a regenerating capture are recorded in
+       doc/failures.rst; the next one is a current-biased latch enabled from DL to DONE.
+     - capture bench, rows capture_mtbf and capture_mtbf_mismatch (at least 10^3 years),
+       both listed in signoff/pending.
+   * - R16
+     - A decision whose DONE never comes keeps the register's cleared 0 and raises no flag.
+     - Minor
+     - Planned with the conversion control as it will be built: the falling edge of clk
+       that ends the cycle loads the default bit and sets forced when DONE is missing.
+     - Logic-bench case with one DONE pulse removed, with that work.
+   * - R17
+     - Reset is released straight into every flop, so a release inside a clk edge's
+       recovery window can start the frame counter anywhere.
+     - Minor
+     - Planned with the conversion control: a two-flop reset synchroniser, asserted
+       asynchronously.
+     - Logic-bench cases releasing reset within 100 ps of each clk edge, with that work.
+   * - R18
+     - The quiet row reads forced[7], and the flag pin is high in its frame, because at
+       trip + 1 LSB the input sits on the 128/129 transition and the LSB decision is
+       forced (tt: code 129, forced 00000001).
+     - Minor
+     - Said so in the metastability bench, the README and the datasheet. The flag pin low
+       with no residue near a threshold is shown by the convert bench at the code centres.
+     - metastability bench (flag_at_1lsb, forced[7]); convert bench (forced_decisions,
+       row convert_forced).
+   * - R19
+     - forced_residue can fail only if a held level is forced, and convert_forced holds that
+       none is.
+     - Minor
+     - Kept as a guard of the convert bench's levels: if a change ever lets a held level
+       be forced, its residue must still be below 1 LSB. The cost of a forced bit on
+       transistors is shown at the MSB by the metastability bench (code error at the trip).
+     - convert bench (forced_residue); metastability bench (meta_code).
+   * - R20
+     - bits_in_frame counts a decision only when its DAC lines rail within 0.5 ns of DONE,
+       a window set by the bridge that the routed logic (about 1 ns at the slow corner)
+       would miss; the SDC takes DL 0.5 ns ahead of done at every corner.
+     - Minor
+     - Planned with the conversion control: the routed netlist with its SDF in the convert
+       bench, the window from the DAC's deadline, DL's lead per corner from the placement
+       bench.
+     - Listed as routed-done in signoff/pending.
+   * - R21
+     - Analog power 104.3 uW against the plan's 120 split differently (VREF 23.4 against 5),
+       and the logic's 461 uW from default activity gives 239 fJ a conversion step.
+     - Minor
+     - Planned: the logic's power from its own activity and a logic that clocks only what
+       changes; the analog budget revised once the CDAC is drawn.
+     - flow bench (logic_power), with that work.
+   * - R22
+     - CI took 297 CPU-minutes, about 150 minutes on two cores against CI's 120.
+     - Serious
+     - The searches made cheaper with every row, corner, sample and fault kept (doc/ci.rst).
+     - The pinned CI run recorded in doc/ci.rst.

@@ -4,6 +4,37 @@ Design failures
 Each failure met while designing, with its cause and its fix. Figures are from schematic
 runs in ngspice at the corner named, unless a note says extracted.
 
+Capture that regenerates
+------------------------
+
+The capture bench on today's detector (extracted, ``signoff sim signoff/barmeta.toml capture
+--corner C --samples 0`` at e7f10af) gives the capture's own time constant as 245, 70 and
+36 ps at ss_cold, tt and ff_hot, and the register sees rdy or bit in transition in about one
+conversion in 9, 20 and 50. The precharged node is cut at DL and left to a weak hold loop,
+so what it holds at DL barely regenerates. We made three attempts at a capture released at
+DL, each on the schematic at ss_cold with the capture bench run by hand (build/exp, not
+committed).
+
+1. An NMOS StrongARM for each side, clocked from DL through two inverters, with the ready
+   condition (a NAND of the latch output and the other side's low-threshold inverter) on
+   one input and a half-width device held on as the reference. The clock buffers took
+   200 ps and the set node fell in 300 ps through four stacked devices, so rdy came 570 ps
+   after DL with a decided latch, longer than DONE leaves.
+2. The same latch clocked straight from DL with a single 4 um tail. Both nodes fell to
+   0.47 and 0.60 V and stayed there until the input moved. At ss, 1.08 V and -40 C the
+   minimum-length thresholds add up to about 1.2 V, so a latch at mid-rail has no gain.
+3. Plain cross-coupled pairs, as the time constant a CMOS latch can reach there (one pair
+   with two small inverter loads): 144 ps with minimum-length NMOS and 79 ps with
+   L = 0.3 um NMOS, whose threshold is 0.41 V. A current-biased NMOS pair at L = 0.3 um
+   with PMOS loads held on reached 44 to 55 ps for 15 to 43 uA while it is enabled.
+
+No capture of these meets the mean time of 1000 years, which needs about 38 time constants
+between the boundary and the register's setup window. The next one is the current-biased
+pair enabled from DL to DONE and then held by a keeper, with DONE moved to about 1.7 ns
+after DL at ss_cold; the DAC's NMOS side settles an MSB-1 step in 3.1 ns there, so the
+routed logic's 1 ns still fits before the next CLKC. Until then the rows capture_mtbf and
+capture_mtbf_mismatch stand in signoff/pending.
+
 Comparator over the common-mode range
 -------------------------------------
 

@@ -84,6 +84,7 @@ main ones, from the CI run named there:
 | Comparator noise (.noise estimate, worst common mode) | 1.2 mV rms | 0.31 | 0.24 | 0.35 | extracted |
 | Latch tau at -40 C and 85 C | 60 ps | | 54.4, 46.1 | | extracted |
 | Residue resolving by DL, nominal and 10 samples | 0.1 to 1.5 mV | 0.17 to 0.53 | 0.32 to 1.48 | 0.28 to 1.15 | extracted |
+| Capture time constant; mean time between register inputs in transition (capture bench, e7f10af, missed, pending) | 10^3 years | 70 ps; 10^-13.2 years | 245 ps; 10^-13.5 years | 36 ps; 10^-12.8 years | extracted |
 | Sampler SFDR | 60 dB | 90.6 | 81.7 | 91.7 | schematic |
 | Analog supply and reference power | 120 uW | 104.3 | | | transistors |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
@@ -92,6 +93,11 @@ main ones, from the CI run named there:
 Figures from the CI run of commit 4b0c1f3 (`.ci/run` on a clean clone with an empty HOME,
 2026-12-25: 44 minutes and 316 CPU-minutes on 8 cores; SIGNOFF PASS for barmeta, with 53 of
 53 spec items and 3 of 3 planted faults caught, and for comparator, deadline and detector).
+
+The metastability rows read forced[7], the MSB decision's own forced bit: at the trip point
+plus 1 LSB the input sits on the 128/129 transition, so the LSB decision is forced and the
+flag pin is high in that frame (tt: code 129, forced 00000001). The convert bench shows the
+flag pin low at the code centres, where no residue is near a threshold.
 
 The plot below is the MSB cycle of the trip frame at tt (metastability bench, extracted
 comparator, deadline and detector, `signoff sim`): the latch decides just after DL has
@@ -139,6 +145,7 @@ in signoff/pending, which CI prints.
 | Bench | What it runs | Rows |
 |---|---|---|
 | comp_noise, tau, offset, placement, midrail | comparator, deadline and detector, extracted | comp_noise, tau, offset_sigma, offset_shift, placement_*, deadline_*, midrail_reset |
+| capture | comparator, deadline and detector, then the detector alone on the recorded latch edges | capture_mtbf, capture_mtbf_mismatch |
 | sampler, cdac | samplers and CDACs on the comparator | sampler_sfdr, cdac_full_scale, cdac_weights |
 | convert, metastability | whole converter with sar_ctrl co-simulated in Icarus | convert*, startup, power, bias_startup, meta_* |
 | model | block runs at the corner and sample, then the model on 4096 frames | sndr, sndr_stretch, sndr_nominal, model_placement_* |
