@@ -116,36 +116,17 @@ def _numbers(text):
     return [float(value) for value in re.findall(r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?", text)]
 
 
-def _cell(text, cell):
-    start = re.search(r"cell\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(cell), text)
+def _group(text, keyword, name):
+    """Body of the Liberty group `keyword (name) { ... }` within text."""
+    start = re.search(r"%s\s*\(\s*\"?%s\"?\s*\)\s*\{" % (keyword, re.escape(name)), text)
     if not start:
-        raise ValueError(f"the Liberty has no cell {cell}")
-    depth, index = 0, start.end() - 1
-    while index < len(text):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start.end():index]
-        index += 1
-    raise ValueError(f"cell {cell} is not closed")
-
-
-def _pin(text, pin):
-    start = re.search(r"pin\s*\(\s*\"?%s\"?\s*\)\s*\{" % re.escape(pin), text)
-    if not start:
-        raise ValueError(f"the cell has no pin {pin}")
-    depth, index = 0, start.end() - 1
-    while index < len(text):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start.end():index]
-        index += 1
-    raise ValueError(f"pin {pin} is not closed")
+        raise ValueError(f"the Liberty has no {keyword} {name}")
+    depth = 0
+    for index in range(start.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[start.end():index]
+    raise ValueError(f"{keyword} {name} is not closed")
 
 
 def _interpolate(first, second, values, x, y):
@@ -161,7 +142,7 @@ def register_window(liberty, cell, pin, data_slew_ns, clock_slew_ns):
     larger of its rise and fall constraint at the given transitions (the tables' own
     thresholds), clamped to the tables' range."""
     text = Path(liberty).read_text()
-    body = _pin(_cell(text, cell), pin)
+    body = _group(_group(text, "cell", cell), "pin", pin)
     found = {}
     for block in re.split(r"\btiming\s*\(\s*\)\s*\{", body)[1:]:
         kind = re.search(r"timing_type\s*:\s*(\w+)", block)
