@@ -130,6 +130,19 @@ def crossing(waves, name, level, start=0.0):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def bisect(low, high, tolerance, above, prefix):
+    """Narrow [low, high] to tolerance on a predicate that holds at high and not at low."""
+    run = 0
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if above(middle, f"{prefix}_{run}"):
+            high = middle
+        else:
+            low = middle
+        run += 1
+    return (low + high) / 2
+
+
 def slew(waves, name):
     return crossing(waves, name, 0.8 * vdd) - crossing(waves, name, 0.2 * vdd)
 
@@ -152,15 +165,7 @@ def positive(difference, name):
 low, high = -TRIP_BRACKET, TRIP_BRACKET
 if positive(low, "trip_low") or not positive(high, "trip_high"):
     sys.exit(f"the trip point at {COMMON_MODE * 1e3:g} mV is not within {TRIP_BRACKET * 1e3:g} mV")
-run = 0
-while high - low > TRIP_TOLERANCE:
-    middle = (low + high) / 2
-    if positive(middle, f"trip_{run}"):
-        high = middle
-    else:
-        low = middle
-    run += 1
-trip = (low + high) / 2
+trip = bisect(low, high, TRIP_TOLERANCE, positive, "trip")
 
 recorded = []
 names = ["v(outp)", "v(outn)", "v(dl)", "v(done)", "v(rdy)"]
@@ -264,15 +269,8 @@ for side in ("p", "n"):
         sys.exit(f"side {side}: the recorded decision is not captured with its bit")
     if ready(driven(f"{side}_bracket_late", side, late)):
         sys.exit(f"side {side}: a decision {late * 1e12:.0f} ps later is still captured")
-    run = 0
-    while late - early > BOUNDARY_TOLERANCE:
-        middle = (early + late) / 2
-        if ready(driven(f"{side}_boundary_{run}", side, middle)):
-            early = middle
-        else:
-            late = middle
-        run += 1
-    boundary = (early + late) / 2
+    boundary = bisect(early, late, BOUNDARY_TOLERANCE, lambda shift, name: not ready(driven(name, side, shift)),
+                      f"{side}_boundary")
 
     settled = []
     for sign, label in ((-1, "ready"), (1, "unready")):
