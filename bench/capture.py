@@ -81,8 +81,7 @@ echo "sign = $&sign"
 """
 
 RECORD = """\
-stop when v(done) > {high!r}
-tran {step} 3.5n
+tran {step} 4.1n
 wrdata waves.txt v(outp) v(outn) v(dl) v(done) v(rdy)
 """
 
@@ -170,7 +169,7 @@ trip = bisect(low, high, TRIP_TOLERANCE, positive, "trip")
 recorded = []
 names = ["v(outp)", "v(outn)", "v(dl)", "v(done)", "v(rdy)"]
 for index, residue in enumerate(RESIDUES):
-    folder, _ = whole(f"latch_{index}", trip + residue, RECORD.format(step=STEP, high=0.95 * vdd), names)
+    folder, _ = whole(f"latch_{index}", trip + residue, RECORD.format(step=STEP), names)
     recorded.append(table(folder, names))
 edges = [crossing(waves, "v(outp)", half) for waves in recorded]
 latch_tau = (edges[1] - edges[0]) / math.log(RESIDUES[0] / RESIDUES[1])
@@ -203,6 +202,10 @@ print(f"available_ps = {(window_start - t_dl) * 1e12:.1f}")
 END = t_done + SETTLE
 times = reference["time"]
 keep = times <= END
+# The detector runs start LEAD before DL, with clkc just risen, which saves a third of each run;
+# their times are put back on the recorded scale when read.
+LEAD = 0.8e-9
+EARLY = max(t_dl - LEAD, 0.0)
 
 
 def simplified(values, tolerance):
@@ -226,12 +229,12 @@ def simplified(values, tolerance):
 def source(values, shift=0.0):
     """PWL points of a recorded waveform moved later by shift, held at its ends."""
     chosen = simplified(values, 1e-3)
-    moved = times[chosen] + shift
+    moved = times[chosen] + shift - EARLY
     held = values[chosen]
-    inside = (moved > 0) & (moved < END)
-    points = [(0.0, held[inside][0] if shift > 0 else held[0])]
+    inside = (moved > 0) & (moved < END - EARLY)
+    points = [(0.0, held[inside][0])]
     points += list(zip(moved[inside], held[inside]))
-    points.append((END + 1e-9, held[inside][-1]))
+    points.append((END - EARLY + 1e-9, held[inside][-1]))
     pairs = [f"{float(t)!r} {float(v)!r}" for t, v in points]
     return "\n+ ".join(" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
 
@@ -240,10 +243,13 @@ def driven(name, side, shift):
     """The detector with the recorded decision moved `shift` later; side n swaps the outputs."""
     rising, staying = source(reference["v(outp)"], shift), source(reference["v(outn)"], shift)
     outp, outn = (rising, staying) if side == "p" else (staying, rising)
-    fixture = DRIVEN.format(clock=CLOCK, dl=source(reference["v(dl)"]), outp=outp, outn=outn)
+    fixture = DRIVEN.format(clock=max(CLOCK - EARLY, 0.1e-9), dl=source(reference["v(dl)"]), outp=outp, outn=outn)
     names = ["v(rdy)", "v(bit)"]
-    folder, _ = deck(name, fixture, "\n".join([f"tran {STEP} {END!r}", f"wrdata waves.txt {' '.join(names)}"]), names)
-    return table(folder, names)
+    folder, _ = deck(name, fixture, "\n".join([f"tran {STEP} {END - EARLY!r}", f"wrdata waves.txt {' '.join(names)}"]),
+                     names)
+    waves = table(folder, names)
+    waves["time"] = waves["time"] + EARLY
+    return waves
 
 
 def ready(waves):
