@@ -3,7 +3,7 @@ leaves rdy or bit in transition at the register, and the mean time between such 
 
 The comparator, deadline and detector run first at the last decision's common mode, which
 resolves the largest residue by DL: the trip point, the latch's tau from two residues, and
-the latch outputs, DL and DONE of a 1 mV decision. The detector then runs alone on those
+the latch outputs, DL and DONE of a 2 mV decision. The detector then runs alone on those
 recorded waveforms with the latch's edge moved in time: its boundary (the latest edge still
 captured as ready) is found by bisection, and the settling of rdy and bit is timed at 10 ps,
 1 ps and 100 fs on both sides of it, for a decision of either sign.
@@ -32,8 +32,8 @@ STEP = "5p"
 COMMON_MODE = 2.3e-3                 # the last decision, which resolves the largest residue
 TRIP_BRACKET = 20e-3
 TRIP_TOLERANCE = 20e-6
-RESIDUES = (1e-3, 0.25e-3)
-SHIFT_BRACKET = 0.4e-9
+RESIDUES = (2e-3, 0.25e-3)
+SHIFT_BRACKET = (-0.2e-9, 0.4e-9)
 BOUNDARY_TOLERANCE = 1e-14
 DISTANCES = np.array([1e-11, 1e-12, 1e-13])
 SETTLE = 1.5e-9                      # record after DONE
@@ -198,6 +198,8 @@ print(f"hold_ps = {hold * 1e3:.1f}")
 print(f"available_ps = {(window_start - t_dl) * 1e12:.1f}")
 
 # the detector alone on the recorded waveforms
+# In a mismatch sample the detector alone draws its own mismatch, not that of the detector in
+# the whole decision above, so a sample's capture and latch figures are two draws.
 
 END = t_done + SETTLE
 times = reference["time"]
@@ -269,12 +271,12 @@ def settling(waves):
 
 results = {}
 for side in ("p", "n"):
-    early, late = 0.0, SHIFT_BRACKET
+    early, late = SHIFT_BRACKET
     first = driven(f"{side}_bracket_early", side, early)
     if not ready(first) or (first["v(bit)"][-1] > half) != (side == "p"):
-        sys.exit(f"side {side}: the recorded decision is not captured with its bit")
+        sys.exit(f"side {side}: the recorded decision moved {-early * 1e12:.0f} ps earlier is not captured with its bit")
     if ready(driven(f"{side}_bracket_late", side, late)):
-        sys.exit(f"side {side}: a decision {late * 1e12:.0f} ps later is still captured")
+        sys.exit(f"side {side}: the recorded decision moved {late * 1e12:.0f} ps later is still captured")
     boundary = bisect(early, late, BOUNDARY_TOLERANCE, lambda shift, name: not ready(driven(name, side, shift)),
                       f"{side}_boundary")
 

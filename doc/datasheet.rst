@@ -335,11 +335,12 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
    * - tau, r_b
      - the comparator, deadline and detector at the last decision's common mode (2.3 mV),
        which resolves the largest residue by DL: trip point by bisection, tau from the latch
-       edges at 1 mV and 0.25 mV, r_b from the edge shift that reaches the boundary. Using it
+       edges at 2 mV and 0.25 mV, r_b from the edge shift that reaches the boundary. Using it
        for all eight decisions overstates the rate.
    * - tau_c, c, boundary
-     - the detector alone, driven by the recorded latch outputs and DL of the 1 mV decision,
-       moved in time; side n swaps the outputs
+     - the detector alone, driven by the recorded latch outputs and DL of a 2 mV decision,
+       moved in time; side n swaps the outputs. In a mismatch sample the detector alone
+       draws its own mismatch, so the capture's and the latch's figures are two draws.
    * - t_setup
      - the kit's Liberty for sg13g2_dfrbp_1 (pin D against CLK) at the matching corner
        (slow_1p08V_125C, typ_1p20V_25C, fast_1p32V_m40C), the larger of its rise and fall
@@ -386,6 +387,11 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
      - 10^-13.19 years (one conversion in 20)
      - 10^-13.54 years (one in 9)
      - 10^-12.78 years (one in 52)
+   * - The same over 10 mismatch samples (``--samples 10`` at d00af5c with the bracket fix)
+     - 10^3 years
+     -
+     - 10^-13.68 to 10^-13.37 years
+     -
 
 Today's capture misses the row at every corner: a precharged node cut at DL and a weak hold
 loop barely regenerate, most of all at ss, 1.08 V and -40 C, where the minimum-length
