@@ -11,9 +11,9 @@ The capture bench on today's detector (extracted, ``signoff sim signoff/barmeta.
 --corner C --samples 0`` at e7f10af) gives the capture's own time constant as 245, 70 and
 36 ps at ss_cold, tt and ff_hot, and the register sees rdy or bit in transition in about one
 conversion in 9, 20 and 50. The precharged node is cut at DL and left to a weak hold loop,
-so what it holds at DL barely regenerates. We made three attempts at a capture released at
-DL, each on the schematic at ss_cold with the capture bench run by hand (build/exp, not
-committed).
+so what it holds at DL barely regenerates. We made four attempts at a capture released at
+DL, each on the schematic with the capture bench run by hand (build/exp, not committed), at
+ss_cold unless a note says otherwise.
 
 1. An NMOS StrongARM for each side, clocked from DL through two inverters, with the ready
    condition (a NAND of the latch output and the other side's low-threshold inverter) on
@@ -28,11 +28,22 @@ committed).
    L = 0.3 um NMOS, whose threshold is 0.41 V. A current-biased NMOS pair at L = 0.3 um
    with PMOS loads held on reached 44 to 55 ps for 15 to 43 uA while it is enabled.
 
-No capture of these meets the mean time of 1000 years, which needs about 38 time constants
-between the boundary and the register's setup window. The next one is the current-biased
-pair enabled from DL to DONE and then held by a keeper, with DONE moved to about 1.7 ns
-after DL at ss_cold; the DAC's NMOS side settles an MSB-1 step in 3.1 ns there, so the
-routed logic's 1 ns still fits before the next CLKC. Until then the rows capture_mtbf and
+4. A current-biased latch sampled in a window: the cross-coupled NMOS pair on a tail from
+   DL, the condition and a half-width reference entered only from DL until three
+   inversions later, PMOS loads on while neither node has fallen (a NAND of the two
+   nodes) and weak cross PMOS keepers after. At ss_cold it regenerated with 40 to 44 ps,
+   but its boundary moved to 100 ps after DL, and at tt and ff_hot a decision 400 ps after
+   DL was still captured as ready: the window was too short for the input to win over the
+   latch's own asymmetry (the dummy load on the clear node), so it set itself.
+
+No capture of these meets the mean time of 1000 years, which needs about 38 of the capture's
+time constants between the boundary and the start of the register's setup window. The
+fourth attempt's hang fit at ss_cold (44 ps, 10^-12.6 years) asks for that window to start
+about 1.6 ns later than today's, which puts DONE about 2 ns after DL and, with the MSB's
+late DL, up to 4 ns after CLKC. The DAC's NMOS side settles an MSB-1 step in 3.1 ns at
+ss_cold, so with the routed logic's 1 ns the plates still settle before the next CLKC, by
+about 0.2 ns. The capture must then hold until DL falls, after CLKC, and the window latch
+needs an input that dominates its own asymmetry. Until then the rows capture_mtbf and
 capture_mtbf_mismatch stand in signoff/pending.
 
 Comparator over the common-mode range
