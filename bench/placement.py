@@ -1,8 +1,9 @@
 """Placement of DL against the comparator's decisions, with the deadline and detector loads.
 
 At the first, fourth and last decision's common mode (0.45 V, 55 mV and 2.3 mV) the trip
-point is bisected on the sign of outp - outn, then, on each side of it, the smallest residue
-whose decision is captured as ready at DONE. Four whole cycles give DL and DONE delays, the
+point is interpolated from the latch's early difference in two runs and confirmed by two runs
+on either side of it, then, on each side of it, the smallest residue whose decision is
+captured as ready at DONE. Four whole cycles give DL and DONE delays, the
 captured levels and the reset levels at 1 LSB and at full scale of either sign.
 """
 
@@ -15,6 +16,8 @@ import sys
 from pathlib import Path
 
 from measure.codes import LSB
+from measure.trip import zero_crossing
+from measure.wrdata import read_table
 
 directory = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -26,6 +29,9 @@ SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises 
 TRIP_STEP = 10e-12                    # 5 ps gave the same trip points within 16 uV
 SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
 TRIP_TOLERANCE = 16e-6               # 8 uV gave the same residues within 8 uV
+TRIP_PAIR = 0.5e-3                   # the latch difference stays linear within 1 mV of the trip point
+LINEAR_LEVEL = 0.1                   # la - lb read at 50, 100 and 200 mV gave trip points within 5 uV
+PAIRS = 3
 RESIDUE_RANGE = (50e-6, 3e-3)
 RESIDUE_STEPS = 5                    # 60 to 1 in five halvings of the log: 14% steps
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
@@ -59,6 +65,13 @@ tran {step} {stop!r}
 let diff = v(outp) - v(outn)
 let sign = diff[length(diff) - 1]
 echo "sign = $&sign"
+"""
+
+# a sign run that also keeps the latch's own nodes for the interpolation
+LATCH = SIGN + """\
+set wr_singlescale
+set wr_vecnames
+wrdata latch.txt v(xcomparator.la) v(xcomparator.lb)
 """
 
 CAPTURE = """\
@@ -110,7 +123,8 @@ def simulate(name, common_mode, difference, control):
         FIXTURE.format(positive=common_mode + difference / 2, negative=common_mode - difference / 2, clock=CLOCK),
         ".control",
         "set num_threads=1",
-        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)",
+        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)"
+        + (" v(xcomparator.la) v(xcomparator.lb)" if "latch.txt" in control else ""),
         control,
         ".endc",
         ".end",
@@ -130,8 +144,8 @@ def simulate(name, common_mode, difference, control):
     return figures
 
 
-def point(name, common_mode, difference, step, needed):
-    template = SIGN if needed == ["sign"] else CAPTURE
+def point(name, common_mode, difference, step, needed, template=None):
+    template = template or (SIGN if needed == ["sign"] else CAPTURE)
     control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT, half=half, high=0.8 * vdd)
     figures = simulate(name, common_mode, difference, control)
     missing = [key for key in needed if key not in figures]
@@ -141,10 +155,33 @@ def point(name, common_mode, difference, step, needed):
 
 
 def trip(label, common_mode, low, high):
-    """Bisection on the sign of outp - outn. A bracket edge that the bisection never left is
-    checked at the end, and a wrong one widens the bracket to 30 mV and starts again."""
+    """The trip point, interpolated and confirmed, or else bisected on the sign of outp - outn
+    from low to high. A bracket edge that the bisection never left is checked at the end, and a
+    wrong one widens the bracket to 30 mV and starts again."""
     def positive(difference, run):
         return point(f"trip_{label}_{run}", common_mode, difference, TRIP_STEP, ["sign"])["sign"] > 0
+
+    def latch(difference, run):
+        name = f"trip_{label}_{run}"
+        point(name, common_mode, difference, TRIP_STEP, ["sign"], LATCH)
+        table = read_table(directory / name / "latch.txt", ["v(xcomparator.la)", "v(xcomparator.lb)"])
+        return difference, table["time"], table["v(xcomparator.la)"] - table["v(xcomparator.lb)"]
+
+    def interpolate():
+        centre = (low + high) / 2
+        for pair in range(PAIRS):
+            estimate = zero_crossing(latch(centre - TRIP_PAIR, f"pair{pair}_low"),
+                                     latch(centre + TRIP_PAIR, f"pair{pair}_high"), LINEAR_LEVEL)
+            if estimate is None or not low <= estimate <= high:
+                return None
+            if abs(estimate - centre) <= TRIP_PAIR:
+                # the two confirming runs leave the trip point within the bisection's own bracket
+                below, above = estimate - TRIP_TOLERANCE / 2, estimate + TRIP_TOLERANCE / 2
+                if not positive(below, "confirm_low") and positive(above, "confirm_high"):
+                    return estimate
+                return None
+            centre = estimate
+        return None
 
     def bisect(low, high, prefix):
         edge_low, edge_high = low, high
@@ -162,7 +199,10 @@ def trip(label, common_mode, low, high):
             return None
         return (low + high) / 2
 
-    found = bisect(low, high, "")
+    found = interpolate()
+    if found is None:
+        print(f"trip point at {common_mode * 1e3:g} mV: interpolation not confirmed, bisecting")
+        found = bisect(low, high, "")
     if found is None:
         found = bisect(-30e-3, 30e-3, "wide_")
     if found is None:
@@ -215,7 +255,7 @@ def wrong_levels(figures, expect_bit):
     return count + sum(figures[key] > 0.1 * vdd for key in ("rdy_reset", "bit_reset", "dl_reset", "done_reset"))
 
 
-# trip points: the MSB's from +-8 mV, the later ones within 3 mV of it (wider if not there)
+# trip points: the MSB's within 8 mV of zero, the later ones within 3 mV of it (wider if not there)
 trips = {"msb": trip("msb", COMMON_MODES["msb"], -8e-3, 8e-3)}
 for label in ("mid", "lsb"):
     trips[label] = trip(label, COMMON_MODES[label], trips["msb"] - 3e-3, trips["msb"] + 3e-3)

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from measure.trip import zero_crossing
+
+TIMES = np.linspace(0, 2e-9, 401)
+
+
+def latch(input_v, trip=-165e-6, tau=40e-12, start=0.5e-9, gain=20.0):
+    """A latch that grows the input's distance from the trip point from start on, clipped at 0.6 V."""
+    growth = np.exp(np.clip(TIMES - start, 0, None) / tau)
+    return TIMES, np.clip(gain * (input_v - trip) * growth, -0.6, 0.6)
+
+
+def test_trip_between_the_runs():
+    found = zero_crossing((-0.5e-3, *latch(-0.5e-3)), (0.5e-3, *latch(0.5e-3)), 0.1)
+    assert found == pytest.approx(-165e-6, abs=1e-9)
+
+
+def test_trip_outside_the_runs_is_extrapolated():
+    found = zero_crossing((0.2e-3, *latch(0.2e-3)), (1.2e-3, *latch(1.2e-3)), 0.1)
+    assert found == pytest.approx(-165e-6, abs=1e-9)
+
+
+def test_order_of_runs_does_not_matter():
+    first, second = (-0.5e-3, *latch(-0.5e-3)), (0.5e-3, *latch(0.5e-3))
+    assert zero_crossing(first, second, 0.1) == pytest.approx(zero_crossing(second, first, 0.1), abs=1e-12)
+
+
+def test_read_before_the_clip():
+    # at 0.1 V neither run is clipped yet, so a 0.6 V clip does not bend the line
+    trip = zero_crossing((-1e-3, *latch(-1e-3, trip=0.3e-3)), (1e-3, *latch(1e-3, trip=0.3e-3)), 0.1)
+    assert trip == pytest.approx(0.3e-3, abs=1e-9)
+
+
+def test_runs_on_their_own_time_steps():
+    coarse = TIMES[::3]
+    a_times, a_values = latch(-0.5e-3)
+    b_times, b_values = latch(0.5e-3)
+    found = zero_crossing((-0.5e-3, a_times, a_values), (0.5e-3, coarse, b_values[::3]), 0.1)
+    assert found == pytest.approx(-165e-6, abs=20e-6)
+
+
+def test_a_level_never_reached_gives_none():
+    assert zero_crossing((-0.5e-3, *latch(-0.5e-3)), (0.5e-3, *latch(0.5e-3)), 1.0) is None
+
+
+def test_equal_readings_give_none():
+    flat = np.full(TIMES.size, 0.2)
+    assert zero_crossing((-0.5e-3, TIMES, flat), (0.5e-3, TIMES, flat), 0.1) is None
+
+
+def test_one_input_twice_is_refused():
+    with pytest.raises(ValueError):
+        zero_crossing((1e-3, *latch(1e-3)), (1e-3, *latch(1e-3)), 0.1)
+
+
+def test_unequal_lengths_are_refused():
+    with pytest.raises(ValueError):
+        zero_crossing((0.0, TIMES, TIMES[:-1]), (1e-3, *latch(1e-3)), 0.1)
+
+
+def test_a_nan_is_refused():
+    times, values = latch(1e-3)
+    values = values.copy()
+    values[10] = np.nan
+    with pytest.raises(ValueError):
+        zero_crossing((0.0, times, values), (1e-3, *latch(1e-3)), 0.1)
