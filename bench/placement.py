@@ -15,7 +15,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.codes import LSB
+from measure.search import first_passing
 from measure.trip import zero_crossing
 from measure.wrdata import read_table
 
@@ -33,7 +36,7 @@ TRIP_PAIR = 0.5e-3                   # the latch difference stays linear within 
 LINEAR_LEVEL = 0.1                   # la - lb read at 50, 100 and 200 mV gave trip points within 5 uV
 PAIRS = 3
 RESIDUE_RANGE = (50e-6, 3e-3)
-RESIDUE_STEPS = 5                    # 60 to 1 in five halvings of the log: 14% steps
+RESIDUE_POINTS = 33                  # 60 to 1 in 32 steps of the log, 14% each
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
@@ -82,6 +85,9 @@ meas tran rdy_done find v(rdy) at=tdone
 meas tran bit_done find v(bit) at=tdone
 echo "rdy_done = $&rdy_done"
 echo "bit_done = $&bit_done"
+set wr_singlescale
+set wr_vecnames
+wrdata capture.txt v(outp) v(outn) v(dl)
 """
 
 # 5 ps steps gave DL and DONE within 1 ps of 2 ps steps, and the same power within 0.1%
@@ -210,32 +216,70 @@ def trip(label, common_mode, low, high):
     return found
 
 
-def resolving_residue(label, common_mode, trip_point, sign):
-    """Smallest residue on one side of the trip point that is captured as ready at DONE.
+def margin(folder, sign):
+    """DL's rise less the latch's decision (its output difference past vdd/2), s, or None."""
+    table = read_table(folder / "capture.txt", ["v(outp)", "v(outn)", "v(dl)"])
+    times = table["time"]
+    decided = np.nonzero(sign * (table["v(outp)"] - table["v(outn)"]) >= half)[0]
+    risen = np.nonzero(table["v(dl)"] >= half)[0]
+    if decided.size == 0 or risen.size == 0 or decided[0] == 0 or risen[0] == 0:
+        return None
+    return float(crossing(times, table["v(dl)"], risen[0], half)
+                 - crossing(times, sign * (table["v(outp)"] - table["v(outn)"]), decided[0], half))
 
-    A bound that already resolves, or one that does not, ends the search there, and the
-    figure then lies outside the range that the rows allow."""
+
+def crossing(times, values, index, level):
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return times[index - 1] + share * (times[index] - times[index - 1])
+
+
+def resolving_residue(label, common_mode, trip_point, sign, learnt=None):
+    """Smallest residue on one side of the trip point that is captured as ready at DONE, on a
+    grid of RESIDUE_POINTS from RESIDUE_RANGE[0] to RESIDUE_RANGE[1], and what the search
+    learnt: the latch's margin before DL at which a decision is just captured, and its tau.
+
+    A decision is captured when the latch decides early enough before DL, and that margin
+    grows with tau ln(residue). Given the margin and tau learnt by an earlier search, one run
+    predicts the grid point where this side's decisions start to be captured, and that point
+    and the one below it are simulated first. Without them the grid is bisected. A bound that
+    already resolves, or one that does not, ends the search there, and the figure then lies
+    outside the range that the rows allow."""
     side = "pos" if sign > 0 else "neg"
+    grid = [RESIDUE_RANGE[0] * (RESIDUE_RANGE[1] / RESIDUE_RANGE[0]) ** (index / (RESIDUE_POINTS - 1))
+            for index in range(RESIDUE_POINTS)]
+    margins = {}
 
-    def ready(residue, run):
-        figures = point(f"residue_{label}_{side}_{run}", common_mode, trip_point + sign * residue, SEARCH_STEP,
-                        ["rdy_done", "bit_done"])
+    def ready(index):
+        name = f"residue_{label}_{side}_{index}"
+        figures = point(name, common_mode, trip_point + sign * grid[index], SEARCH_STEP, ["rdy_done", "bit_done"])
+        margins[index] = margin(directory / name, sign)
         right_bit = (figures["bit_done"] > half) == (sign > 0)
         return figures["rdy_done"] > half and right_bit
 
-    low, high = RESIDUE_RANGE
-    for run in range(RESIDUE_STEPS):
-        middle = math.sqrt(low * high)
-        if ready(middle, run):
-            high = middle
-        else:
-            low = middle
-    # a bound the search never left is simulated: past it, the figure is that bound
-    if low == RESIDUE_RANGE[0] and ready(low, "low"):
-        return low
-    if high == RESIDUE_RANGE[1] and not ready(high, "high"):
-        return high
-    return math.sqrt(low * high)
+    def guess():
+        if learnt is None:
+            return None
+        known = [(index, value) for index, value in margins.items() if value is not None]
+        if not known:
+            return learnt["index"]
+        index, value = known[-1]
+        # the grid point whose margin first reaches the learnt one
+        steps = (learnt["margin"] - value) / (learnt["tau"] * math.log(grid[1] / grid[0]))
+        return index + math.ceil(steps)
+
+    low, high = first_passing(RESIDUE_POINTS, ready, guess, guesses=3)
+    own = None
+    if margins.get(low) is not None and margins.get(high) is not None:
+        known = sorted((index, value) for index, value in margins.items() if value is not None)
+        if len(known) >= 2:
+            slope = np.polyfit([math.log(grid[index]) for index, _ in known], [value for _, value in known], 1)[0]
+            if slope > 0:
+                own = {"index": high, "margin": (margins[low] + margins[high]) / 2, "tau": float(slope)}
+    if high == 0:
+        return grid[0], own
+    if low == RESIDUE_POINTS - 1:
+        return grid[-1], own
+    return math.sqrt(grid[low] * grid[high]), own
 
 
 def cycle(name, common_mode, difference):
@@ -263,10 +307,24 @@ for label, value in trips.items():
     print(f"trip_{label}_mv = {value * 1e3:.4f}")
 
 # residues resolving by DL, both sides, three common modes
+# The first search on each side bisects and learns the capture margin and tau that lead the
+# guesses of the later ones on that side. The two sides need their own: at tt the margin at
+# which a decision is just captured differed by about 8 ps between them.
 searches = [(label, sign) for label in COMMON_MODES for sign in (1, -1)]
+residues = {}
+learnt = {}
 with concurrent.futures.ThreadPoolExecutor(3) as pool:
-    residues = list(pool.map(lambda job: resolving_residue(job[0], COMMON_MODES[job[0]], trips[job[0]], job[1]), searches))
-for (label, sign), residue in zip(searches, residues):
+    def search(job, hint=None):
+        label, sign = job
+        return resolving_residue(label, COMMON_MODES[label], trips[label], sign, hint)
+
+    leads = searches[:2]
+    for job, (residue, own) in zip(leads, pool.map(search, leads)):
+        residues[job], learnt[job[1]] = residue, own
+    rest = searches[2:]
+    for job, (residue, _) in zip(rest, pool.map(lambda job: search(job, learnt[job[1]]), rest)):
+        residues[job] = residue
+for (label, sign), residue in residues.items():
     print(f"residue_{label}_{'pos' if sign > 0 else 'neg'}_mv = {residue * 1e3:.4f}")
 
 # whole cycles: 1 LSB above the trip at the MSB and LSB common modes, full scale both ways
