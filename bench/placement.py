@@ -27,6 +27,7 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 half = vdd / 2
 
 COMMON_MODES = {"msb": 0.45, "mid": 55e-3, "lsb": 2.3e-3}
+CASES = ("msb", "lsb", "full_pos", "full_neg")
 CLOCK = 0.5e-9
 SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises DONE by 3 ns
 TRIP_STEP = 10e-12                    # 5 ps gave the same trip points within 16 uV
@@ -39,6 +40,16 @@ RESIDUE_RANGE = (50e-6, 3e-3)
 RESIDUE_POINTS = 33                  # 60 to 1 in 32 steps of the log, 14% each
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+
+# The model's block run needs the first and last decisions only, so it names them here and
+# skips the 55 mV search and the full-scale cycles.
+parts = os.environ.get("PLACEMENT_PARTS", "").split()
+if parts:
+    unknown = set(parts) - set(COMMON_MODES) - set(CASES)
+    if unknown or "msb" not in parts:
+        sys.exit(f"PLACEMENT_PARTS names {' '.join(sorted(unknown)) or 'no msb'}")
+    COMMON_MODES = {label: value for label, value in COMMON_MODES.items() if label in parts}
+    CASES = tuple(label for label in CASES if label in parts)
 
 FIXTURE = """\
 vdd vdd 0 {{vdd}}
@@ -301,7 +312,7 @@ def wrong_levels(figures, expect_bit):
 
 # trip points: the MSB's within 8 mV of zero, the later ones within 3 mV of it (wider if not there)
 trips = {"msb": trip("msb", COMMON_MODES["msb"], -8e-3, 8e-3)}
-for label in ("mid", "lsb"):
+for label in [label for label in COMMON_MODES if label != "msb"]:
     trips[label] = trip(label, COMMON_MODES[label], trips["msb"] - 3e-3, trips["msb"] + 3e-3)
 for label, value in trips.items():
     print(f"trip_{label}_mv = {value * 1e3:.4f}")
@@ -330,12 +341,13 @@ for (label, sign), residue in residues.items():
 # whole cycles: 1 LSB above the trip at the MSB and LSB common modes, full scale both ways
 cases = {
     "msb": (COMMON_MODES["msb"], trips["msb"] + LSB, True),
-    "lsb": (COMMON_MODES["lsb"], trips["lsb"] + LSB, True),
+    "lsb": (COMMON_MODES.get("lsb"), trips.get("lsb", 0) + LSB, True),
     "full_pos": (0.45, 0.9, True),
     "full_neg": (0.45, -0.9, False),
 }
 wrong = 0
-for label, (common_mode, difference, expect_bit) in cases.items():
+for label in CASES:
+    common_mode, difference, expect_bit = cases[label]
     figures = cycle(f"cycle_{label}", common_mode, difference)
     wrong += wrong_levels(figures, expect_bit)
     print(f"dl_{label}_ns = {figures['dl_ns']:.4f}")

@@ -80,9 +80,10 @@ def timing(folder, header, netlist):
 
 def deadline(folder, header):
     """DL after CLKC, DONE after DL and the residue that just resolves by DL (the geometric mean
-    of both sides) at the first and the last decision's common mode, from the placement bench."""
+    of both sides) at the first and the last decision's common mode, from the placement bench
+    run at those two common modes alone."""
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header))
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), PLACEMENT_PARTS="msb lsb")
     done = subprocess.run([sys.executable, str(ROOT / "bench/placement.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     log = done.stdout + done.stderr
