@@ -36,6 +36,7 @@ TRIP_TOLERANCE = 16e-6               # 8 uV gave the same residues within 8 uV
 TRIP_PAIR = 0.5e-3                   # the latch difference stays linear within 1 mV of the trip point
 LINEAR_LEVEL = 0.1                   # la - lb read at 50, 100 and 200 mV gave trip points within 5 uV
 PAIRS = 3
+STEPS = 3
 RESIDUE_RANGE = (50e-6, 3e-3)
 RESIDUE_POINTS = 33                  # 60 to 1 in 32 steps of the log, 14% each
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
@@ -192,12 +193,27 @@ def trip(label, common_mode, low, high):
             if estimate is None or not low <= estimate <= high:
                 return None
             if abs(estimate - centre) <= TRIP_PAIR:
-                # the two confirming runs leave the trip point within the bisection's own bracket
-                below, above = estimate - TRIP_TOLERANCE / 2, estimate + TRIP_TOLERANCE / 2
-                if not positive(below, "confirm_low") and positive(above, "confirm_high"):
-                    return estimate
-                return None
+                break
             centre = estimate
+        else:
+            return None
+
+        # Two runs half the tolerance either side leave the trip point within the bisection's
+        # own bracket. A bracket that both leave on one side moves by the tolerance, up to
+        # STEPS times, until its runs differ.
+        below, above = estimate - TRIP_TOLERANCE / 2, estimate + TRIP_TOLERANCE / 2
+        signs = [positive(below, "confirm_low"), positive(above, "confirm_high")]
+        for step in range(STEPS + 1):
+            if signs == [False, True]:
+                return (below + above) / 2
+            if step == STEPS or signs == [True, False]:
+                return None
+            if signs == [True, True]:
+                below, above = below - TRIP_TOLERANCE, below
+                signs = [positive(below, f"confirm_low_{step}"), True]
+            else:
+                below, above = above, above + TRIP_TOLERANCE
+                signs = [False, positive(above, f"confirm_high_{step}")]
         return None
 
     def bisect(low, high, prefix):

@@ -3,7 +3,10 @@
 While the difference is small, the latch is a linear system, so at any instant the difference
 is a gain times the input's distance from the trip point, with the same gain in every run.
 Two runs at inputs a and b, read at the instant the larger difference first reaches a level,
-give the trip point by straight-line interpolation.
+give the trip point by straight-line interpolation. The difference grows exponentially while
+the latch regenerates, so between two time points of one sign it is interpolated on a log
+scale: on a straight line, steps of half a time constant put it 3% high, enough to move the
+trip point by 15 uV from runs 1 mV apart.
 """
 
 import numpy as np
@@ -28,8 +31,8 @@ def zero_crossing(first, second, level):
     end = min(times_a[-1], times_b[-1])
     grid = np.union1d(times_a, times_b)
     grid = grid[grid <= end]
-    along_a = np.interp(grid, times_a, difference_a)
-    along_b = np.interp(grid, times_b, difference_b)
+    along_a = growing(grid, times_a, difference_a)
+    along_b = growing(grid, times_b, difference_b)
     reached = np.nonzero(np.maximum(np.abs(along_a), np.abs(along_b)) >= level)[0]
     if reached.size == 0:
         return None
@@ -37,3 +40,17 @@ def zero_crossing(first, second, level):
     if value_a == value_b:
         return None
     return float(input_a - value_a * (input_b - input_a) / (value_b - value_a))
+
+
+def growing(grid, times, values):
+    """values at the grid's times, on a log scale between neighbours of one sign, else linear."""
+    after = np.clip(np.searchsorted(times, grid, side="right"), 1, times.size - 1)
+    before = after - 1
+    span = times[after] - times[before]
+    share = np.divide(grid - times[before], span, out=np.zeros_like(grid), where=span > 0)
+    first, second = values[before], values[after]
+    linear = first + share * (second - first)
+    same = first * second > 0
+    logarithmic = np.sign(first) * np.exp(np.log(np.abs(np.where(same, first, 1.0)))
+                                           + share * np.log(np.abs(np.where(same, second / np.where(same, first, 1.0), 1.0))))
+    return np.where(same, logarithmic, linear)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.trip import zero_crossing
+from measure.trip import growing, zero_crossing
 
 TIMES = np.linspace(0, 2e-9, 401)
 
@@ -66,3 +66,24 @@ def test_a_nan_is_refused():
     values[10] = np.nan
     with pytest.raises(ValueError):
         zero_crossing((0.0, times, values), (1e-3, *latch(1e-3)), 0.1)
+
+
+def test_exponential_between_coarse_steps_is_exact():
+    # steps of half a time constant: a straight line would read 3% high between them
+    tau = 40e-12
+    times = np.arange(0, 1e-9, 20e-12)
+    values = -1e-3 * np.exp(times / tau)
+    grid = np.array([10e-12, 510e-12, 990e-12])
+    assert growing(grid, times, values) == pytest.approx(-1e-3 * np.exp(grid / tau), rel=1e-9)
+
+
+def test_sign_change_between_steps_is_linear():
+    assert growing(np.array([0.5]), np.array([0.0, 1.0]), np.array([-1.0, 3.0]))[0] == pytest.approx(1.0)
+
+
+def test_trip_from_coarse_exponential_runs():
+    times = np.arange(0, 2e-9, 20e-12)
+    coarse = [(input_v, times, np.exp(np.clip(times - 0.5e-9, 0, None) / 40e-12) * 20 * (input_v + 165e-6))
+              for input_v in (-0.5e-3, 0.5e-3)]
+    shifted = (coarse[1][0], times + 7e-12, np.exp(np.clip(times + 7e-12 - 0.5e-9, 0, None) / 40e-12) * 20 * (0.5e-3 + 165e-6))
+    assert zero_crossing(coarse[0], shifted, 0.1) == pytest.approx(-165e-6, abs=0.5e-6)
