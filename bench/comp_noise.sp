@@ -59,7 +59,14 @@ foreach cm 0.45 0.224 0.11 0.055 0.027 0.0128 0.0058 0.0023
   * time step, and large again for .noise.
   alter lhold_p = 1n
   alter lhold_n = 1n
+
+  * The run stops once dn or dp is below 0.1 V, well past mid-supply; at tt it gave the
+  * 4 ns run's tint and noise to every printed digit (reset clears the stop, so it is set
+  * again for each run).
+  stop when v(xcomp_t.dn) < 0.1
+  stop when v(xcomp_t.dp) < 0.1
   tran 2p 4n
+  delete all
   let vmid = v(vdd)[0]/2
   meas tran tclk when v(clkc_t)=vmid rise=1
   meas tran tp when v(xcomp_t.dn)=vmid fall=1
