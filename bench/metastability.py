@@ -1,7 +1,9 @@
 """Metastability bench: the whole converter at the comparator's MSB trip point.
 
 The differential input is bisected on the sign of outp - outn read just before CLKC falls in
-the MSB cycle; each search run stops after that cycle. Then one whole frame is converted at
+the MSB cycle, from a bracket about the point that the latch's early difference in two runs
+gives, or from +-1 LSB when that bracket does not hold the trip point. Each search run stops
+after the MSB cycle. Then one whole frame is converted at
 the trip and one at +1 LSB. Figures: bracket_uv, flag_at_trip, bits_in_frame, code_error_lsb
 and flag_at_1lsb, with forced[6:0] of the trip frame and the trip point (trip_uv) printed beside them.
 """
@@ -16,6 +18,7 @@ import numpy as np
 from measure import ngspice
 from measure.codes import LSB
 from measure.frames import read_log
+from measure.trip import zero_crossing
 from measure.wrdata import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,6 +31,11 @@ SIGN_AT = MSB_CYCLE + PERIOD / 2 - 0.2e-9
 FRAME_END = FIRST + 11 * PERIOD + 3e-9
 SEARCH_STEPS = 5                     # each step splits the bracket in four
 START_BRACKET = LSB                  # from -1 LSB to +1 LSB
+BRACKET = 2 * START_BRACKET / 4 ** SEARCH_STEPS
+TRIP_PAIR = 0.5e-3                   # the latch difference stays linear within 1 mV of the trip point
+LINEAR_LEVEL = 0.1
+NEAR = 16 * BRACKET                  # four halvings to BRACKET
+LATCH = ["v(xcore.xcmp.la)", "v(xcore.xcmp.lb)"]
 LINES = [f"sw{side}{bit}" for bit in range(6, -1, -1) for side in "pn"]
 
 directory = Path(os.environ["SIGNOFF_DIR"])
@@ -77,19 +85,53 @@ def simulate(name, vdiff, stop, saved):
     return folder
 
 
-def latch_sign(vdiff, name):
-    folder = simulate(name, vdiff, SIGN_AT + 0.1e-9, ["v(xcore.outp)", "v(xcore.outn)"])
-    table = read_table(folder / "waves.txt", ["v(xcore.outp)", "v(xcore.outn)"])
+def latch_sign(vdiff, name, latch=False):
+    saved = ["v(xcore.outp)", "v(xcore.outn)", *(LATCH if latch else [])]
+    folder = simulate(name, vdiff, SIGN_AT + 0.1e-9, saved)
+    table = read_table(folder / "waves.txt", saved)
     times = table["time"]
     difference = np.interp(SIGN_AT, times, table["v(xcore.outp)"] - table["v(xcore.outn)"])
     if abs(difference) < 0.5 * vdd:
         sys.exit(f"the latch had not decided {SIGN_AT * 1e9:.2f} ns into the run at {vdiff * 1e6:.2f} uV ({folder})")
-    return difference > 0
+    if not latch:
+        return difference > 0
+    # the MSB cycle alone, from half a period before CLKC rises
+    window = times >= MSB_CYCLE - PERIOD / 2
+    return vdiff, times[window], (table[LATCH[0]] - table[LATCH[1]])[window]
+
+
+def interpolated(pool):
+    """The trip point within BRACKET, bisected from NEAR wide about the point interpolated from
+    the latch difference of two runs 1 mV apart; None when that bracket does not hold it.
+
+    In the whole converter the interpolated point lay 60 uV from the bisected one at tt (the
+    comparator alone gave 5 uV), so it only narrows the bisection's start."""
+    runs = list(pool.map(lambda side: latch_sign(side * TRIP_PAIR, f"pair_{'high' if side > 0 else 'low'}", True), (-1, 1)))
+    estimate = zero_crossing(runs[0], runs[1], LINEAR_LEVEL)
+    if estimate is None:
+        return None
+    low, high = estimate - NEAR / 2, estimate + NEAR / 2
+    if list(pool.map(latch_sign, (low, high), ("near_low", "near_high"))) != [False, True]:
+        return None
+    step = 0
+    while high - low > BRACKET * 1.001:
+        middle = (low + high) / 2
+        if latch_sign(middle, f"near_{step}"):
+            high = middle
+        else:
+            low = middle
+        step += 1
+    print(f"trip between {low * 1e6:+.2f} and {high * 1e6:+.2f} uV, from {estimate * 1e6:+.2f} uV interpolated")
+    return low, high
 
 
 def search():
     low, high = -START_BRACKET, START_BRACKET
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        found = interpolated(pool)
+        if found is not None:
+            return found
+        print("trip point not confirmed by interpolation, bisecting")
         if latch_sign(low, "search_low") or not latch_sign(high, "search_high"):
             sys.exit("the MSB trip point is not within 1 LSB of zero")
         for step in range(SEARCH_STEPS):
