@@ -311,3 +311,42 @@ In the CI run of b04b036 eight jobs ran at once and most of them were waiting, s
 simulators were busy on eight cores; the run was stopped after 13 minutes. Fix: the waiting
 runs simulate their own offsets and CDAC steps first, and the run holding the lock
 simulates the four shared blocks side by side (CI of 4b0c1f3: 44 minutes in all).
+
+CI time
+-------
+
+The figures of these notes come from ``signoff sim`` runs on the extracted comparator,
+deadline and detector (doc/ci.rst gives the runs and their CPU time).
+
+**The latch difference put the converter's trip point 60 uV off.** Two runs of the comparator
+alone, 1 mV apart and driven through 50 ohm, place the trip point within 5 uV of the bisected
+one when la - lb is read where the larger of the two first reaches 0.1 V (placement and
+offset benches at tt, ss_cold and ff_hot). In the metastability bench, on the whole converter
+at tt, the same reading gave -230 uV while the bisection found -171.7 uV, and both runs that
+were to confirm it, 6.9 uV either side, fell on one side. We did not isolate the cause; the
+difference is that the comparator's inputs there are the floating top plates of the CDAC.
+Fix: the metastability bench uses the interpolated point only to centre a bracket 16 times
+its final width, which the edge runs check and four halvings narrow (-175.2 to -161.5 uV at
+tt, 8 search runs in place of 17), and falls back to the search from 1 LSB.
+
+**One capture margin did not serve both sides.** The placement bench's later residue searches
+start where the latch's margin before DL predicts the first captured decision. A margin
+learnt on the positive side at 0.45 V put the negative side's guess two grid points too high
+at tt, and that search took seven runs. The margin at which a decision is just captured was
+about 8 ps smaller for decisions to 0 than to 1. Fix: the first search on each side learns
+its own margin and tau.
+
+**A residue written from numpy reached the deck as np.float64(...).** ngspice stopped on the
+unknown parameter, the run failed and the bench exited with its error, so nothing passed.
+Fix: the grid of residues is a list of Python floats.
+
+**The offset deck's first interpolation used functions ngspice does not have.** ngspice's
+control language has no sgn, so the reading level was not set, a measure fell outside the run
+and the bisection took over; there the old ``destroy tran1`` failed, because the plots kept by
+the interpolation had moved the numbering on. Fix: the level is set by an if, and each run
+destroys its own plot (``destroy $curplot``).
+
+**A convert run at 100 ps steps was not finished.** To see whether the convert bench could
+run at a 100 ps maximum step in place of 50 ps, it was run at tt while four cores carried
+about twelve other simulations, and signoff stopped it at its 30-minute limit after 1493 ns
+of the 1970 ns run. No figure came from it, and the bench keeps its 50 ps step.

@@ -1,0 +1,237 @@
+CI time
+=======
+
+CI (``.ci/run``) builds the environment, runs ``make test``, draws the cells and then runs
+``signoff run`` on barmeta, comparator, deadline and detector. Its CPU time goes almost all
+into the barmeta benches that simulate the extracted comparator, deadline and detector or the
+whole converter. On a clean clone it took 292 to 316 CPU-minutes (user plus system,
+``/usr/bin/time``; 316 in the CI run of 4b0c1f3), against an aim of 180 CPU-minutes that
+must leave about 10 for a capture bench still to come. The whole ``.ci/run`` was not run
+for this document; the figures below are per bench and corner.
+
+How a figure was measured
+-------------------------
+
+Each figure is the user plus system time that ``/usr/bin/time -v`` reports for
+
+::
+
+    taskset -c 4-7 signoff sim signoff/barmeta.toml BENCH --corner C --samples N -j 4
+
+run from a copy of the commit named, with N the largest sample count of the bench's rows at
+that corner (and the nominal run that ``signoff sim`` adds), so that each bench and corner
+runs what ``signoff run`` runs. "Before" is commit 9e8de84, "after" the commit given in the
+table. The runs shared four cores with each other, up to about twelve simulations at once,
+so each figure may read several percent high against a quiet machine, and before and after
+ran under different loads. The tone bench's transistor frames, which no change touched,
+read 60.4 CPU-minutes at about five simulations to a core, against an estimate of 47 from
+a quieter run, so a figure taken under load may read a quarter high. Each run's folder is
+build/cpu/before/BENCH.CORNER.sN or build/cpu/after/BENCH.CORNER.sN, with the values of its
+rows in spec/values.csv (build/ is not committed).
+
+CPU time by bench and corner
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - Before (CPU-min)
+     - After (CPU-min)
+     - After commit
+   * - placement
+     - tt
+     - 11
+     - 29.4
+     - 20.6
+     - 105b76e
+   * - placement
+     - ss_cold
+     - 11
+     - 33.9
+     - 26.9
+     - 105b76e
+   * - placement
+     - ff_hot
+     - 11
+     - 28.2
+     - 19.3
+     - 105b76e
+   * - offset
+     - tt
+     - 31
+     - 18.2
+     - 12.2
+     - 105b76e
+   * - offset
+     - ss_cold
+     - 11
+     - 7.1
+     - not finished
+     - 105b76e
+   * - offset
+     - ff_hot
+     - 11
+     - 5.0
+     - not finished
+     - 105b76e
+   * - comp_noise
+     - tt
+     - 1
+     - 2.4
+     - not finished
+     - 105b76e
+   * - comp_noise
+     - ss_cold
+     - 1
+     - 2.8
+     - not finished
+     - 105b76e
+   * - comp_noise
+     - ff_hot
+     - 1
+     - 2.3
+     - not finished
+     - 105b76e
+   * - model
+     - tt
+     - 5
+     - 15.2 (nominal run alone)
+     - not finished
+     - e71b34a
+   * - tone
+     - tt
+     - 1
+     - not measured
+     - 60.4
+     - e71b34a
+   * - metastability
+     - tt
+     - 1 (nominal)
+     - not measured
+     - 5.9
+     - e71b34a
+
+Changes
+-------
+
+Each change is one commit on top of 9e8de84. Its figures are from ``signoff sim`` runs on the
+extracted comparator, deadline and detector (the sampler and CDAC on their schematics); a
+figure "at tt without mismatch" comes from a single nominal run of the commit, in
+build/cpu/try.
+
+**Trip points by interpolation (72d72d4, 1a53daa, 22cb221).** While the latch difference la -
+lb is small the latch is linear, so two runs 1 mV apart, read where the larger difference
+first reaches 0.1 V, give the trip point on a straight line (measure/trip.py). Reading at 50,
+100 and 200 mV gave the same point within 5 uV at tt. Two runs half the search's tolerance
+either side confirm it, so the point is held as tightly as the bisection held it (16 uV in
+the placement bench, 20 uV in the offset bench). A point outside the pair moves the pair, and
+one that is not confirmed is bisected as before; in the placement bench a bracket that both
+confirming runs leave on one side first moves by the tolerance, up to three times. Between
+time points the difference is read on a log scale, as the latch grows it exponentially. At
+tt without mismatch the placement bench's trip searches took 12 runs in place of 28 and gave
+-0.1649, -0.1188 and -0.1038 mV against the bisection's -0.1641, -0.1230 and -0.0996 mV.
+Over the samples they took 14 to 28 runs, 28 where a trip point 3 mV from zero sent the
+pairs back and forth (two of ten samples at ss_cold fell back to the bisection). The offset
+bench at tt fell back to the bisection in 29 of its 62 searches, so it saved a third, not the
+two thirds that its nominal runs showed (15 against about 50 CPU-seconds).
+
+**Residue searches on a grid with a guess (201ce24).** The placement bench's residue
+searches now look for the first captured point on the fixed grid that the bisection visited
+(33 points, 14% apart, from 50 uV to 3 mV), so a search ends at the same grid step whatever
+order it asks in (measure/search.py). The first search on each side bisects and learns the
+latch's margin before DL at which a decision is just captured, and tau from that margin
+against the residue. The later searches on that side run one point, predict from its margin
+where capture starts, and run that point and the one below it. At tt without mismatch the 30
+residue runs became 21, with every residue unchanged.
+
+**Model's placement block at two common modes (41510a7).** The model reads the residues
+resolving by DL, DL and DONE at 0.45 V and 2.3 mV only, so its block run of the placement
+bench skips the 55 mV search and the full-scale cycles (PLACEMENT_PARTS). At tt that run
+took 81 against 100 CPU-seconds, with the same figures at both common modes.
+
+**Noise bench stops its transients (105b76e).** The transient only finds the integration time
+(clkc to dn and dp at mid-supply), so each one stops once dn or dp is below 0.1 V. At tt the
+first four common modes took 56 against 93 CPU-seconds, with the same integration times
+(537.507, 435.746, 415.297 and 408.814 ps) and noise to every printed digit. This bench also
+runs inside the model bench (each corner) and the tone bench.
+
+**Metastability bench from a narrow bracket (e71b34a).** The interpolated trip point was 60 uV
+off in the whole converter (doc/failures.rst), so it only centres a bracket 16 times the
+final 13.73 uV, which two edge runs check and four halvings narrow. At tt without mismatch
+the search took 8 runs in place of 17 and gave -175.2 to -161.5 uV, where the old search
+(stopped after its search) gave -178.5 to -164.8 uV; bracket_uv stays 13.7329, the trip
+frame is forced with 8 bits and code 128, and the +1 LSB frame is not forced.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The values of ``spec/values.csv`` of the before and after runs of each bench were compared
+row by row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Values equal
+     - Where they differ
+   * - placement
+     - tt
+     - 65 of 70
+     - five residues by one grid step (14%)
+   * - placement
+     - ss_cold
+     - 69 of 70
+     - one residue by one grid step
+   * - placement
+     - ff_hot
+     - 68 of 70
+     - two residues by one grid step
+   * - offset
+     - tt
+     - 14 of 31
+     - offset_sigma 2.2738 and 2.2735 mV; offset_shift by at most 11.7 uV
+   * - tone
+     - tt
+     - agreement 1 LSB, 1 frame differing, model SNDR 50.85 dB
+     - none
+   * - model
+     - tt
+     - not finished
+     -
+
+A residue moves by one grid step when the trip point it is measured from moves across the
+step's edge. In seven of the eight differing residues the trip point moved by 5 to 11 uV, in
+the direction that moves the residue as it moved. In the eighth (ff_hot, sample 9, 0.45 V,
+positive side) the trip point moved by 0.5 uV, and the grid point at 0.53 mV gave rdy at DONE
+0.58 V before and 0.68 V after, both within 0.1 V of vdd/2, so that point lies on the edge
+of capture. Each trip point is held within its tolerance, so two searches may differ by up to
+twice it (16 uV in placement, 20 uV in offset, 40 uV in a shift).
+
+The tone bench's transistor frames are unchanged. Its model ran on parameters that differ
+from 9e8de84's only in the trip points at the eight common modes, by at most 6 uV (the model
+bench's nominal run at tt on 9e8de84 against the tone bench's own block run on e71b34a); the
+model on the before parameters and the after run's transistor record (Icarus, by hand) gives
+the same agreement, frames and SNDR.
+
+What was not run
+----------------
+
+- The whole ``.ci/run``; its total is left to the lead's CI run.
+- Before figures of the tone bench, of the model bench (except its nominal run at tt), of the
+  metastability bench and of convert, midrail, sampler, cdac, tau, logic and flow, and of the
+  comparator, deadline and detector configurations. The brief's estimates stand for them:
+  tone about 47 CPU-minutes, model about 60, metastability 41, convert 40.
+- After figures of the model bench at ss_cold and ff_hot and of the metastability bench with
+  its four samples at tt and at ss_cold and ff_hot; the metastability figure in the table is
+  one nominal run at tt (build/cpu/try/meta2).
+- ``make test`` took 12.9 CPU-seconds (e71b34a, 180 passed) and ``make layout`` 8.4
+  CPU-seconds (9e8de84). The flow bench was not timed here; doc/flow.rst gives about 64 CPU-seconds.
+
+The cuts made so far do not bring CI under 150 CPU-minutes. The largest parts left are the
+tone bench's transistor frames, the convert bench, the placement bench's residue searches
+and cycles, and the offset bench's fallbacks to the bisection, which a moving bracket like
+the placement bench's would avoid.

@@ -154,3 +154,4 @@ in signoff/pending, which CI prints.
   open items.
 - doc/flow.rst: the conversion control's stock OpenROAD flow and its constraints.
 - doc/crossings.rst: the blocks' shortest benches at the crossings of the ranges (`make crossings`).
+- doc/ci.rst: CPU time of CI's benches by corner, and what cut it.
