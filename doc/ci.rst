@@ -69,37 +69,37 @@ CPU time by bench and corner
      - ss_cold
      - 11
      - 7.1
-     - not finished
+     - 4.0
      - 105b76e
    * - offset
      - ff_hot
      - 11
      - 5.0
-     - not finished
+     - 3.7
      - 105b76e
    * - comp_noise
      - tt
      - 1
      - 2.4
-     - not finished
+     - 0.7
      - 105b76e
    * - comp_noise
      - ss_cold
      - 1
      - 2.8
-     - not finished
+     - 0.7
      - 105b76e
    * - comp_noise
      - ff_hot
      - 1
      - 2.3
-     - not finished
+     - 0.7
      - 105b76e
    * - model
      - tt
      - 5
      - 15.2 (nominal run alone)
-     - not finished
+     - 14.2
      - e71b34a
    * - tone
      - tt
@@ -113,6 +113,11 @@ CPU time by bench and corner
      - not measured
      - 5.9
      - e71b34a
+
+Over the benches measured both ways (placement, offset and comp_noise at every corner) the
+time fell from 129.3 to 88.8 CPU-minutes. The model bench's nominal run at tt alone took 15.2
+CPU-minutes before, and its five runs 14.2 after, because its shared block runs (noise and
+placement) and each sample's offsets got cheaper.
 
 Changes
 -------
@@ -135,8 +140,9 @@ tt without mismatch the placement bench's trip searches took 12 runs in place of
 -0.1649, -0.1188 and -0.1038 mV against the bisection's -0.1641, -0.1230 and -0.0996 mV.
 Over the samples they took 14 to 28 runs, 28 where a trip point 3 mV from zero sent the
 pairs back and forth (two of ten samples at ss_cold fell back to the bisection). The offset
-bench at tt fell back to the bisection in 29 of its 62 searches, so it saved a third, not the
-two thirds that its nominal runs showed (15 against about 50 CPU-seconds).
+bench fell back to the bisection in 29 of its 62 searches at tt, 4 of 22 at ss_cold and 8 of
+22 at ff_hot, so it saved a third to a quarter at tt, not the two thirds that its nominal
+runs showed (15 against about 50 CPU-seconds).
 
 **Residue searches on a grid with a guess (201ce24).** The placement bench's residue
 searches now look for the first captured point on the fixed grid that the bisection visited
@@ -155,8 +161,9 @@ took 81 against 100 CPU-seconds, with the same figures at both common modes.
 **Noise bench stops its transients (105b76e).** The transient only finds the integration time
 (clkc to dn and dp at mid-supply), so each one stops once dn or dp is below 0.1 V. At tt the
 first four common modes took 56 against 93 CPU-seconds, with the same integration times
-(537.507, 435.746, 415.297 and 408.814 ps) and noise to every printed digit. This bench also
-runs inside the model bench (each corner) and the tone bench.
+(537.507, 435.746, 415.297 and 408.814 ps) and noise to every printed digit, and the bench's
+noise_mv is unchanged at all three corners. This bench also runs inside the model bench
+(each corner) and the tone bench.
 
 **Metastability bench from a narrow bracket (e71b34a).** The interpolated trip point was 60 uV
 off in the whole converter (doc/failures.rst), so it only centres a bracket 16 times the
@@ -198,10 +205,22 @@ row by row.
      - tt
      - agreement 1 LSB, 1 frame differing, model SNDR 50.85 dB
      - none
+   * - offset
+     - ss_cold
+     - 2 of 11
+     - offset_shift by at most 9.6 uV
+   * - offset
+     - ff_hot
+     - 4 of 11
+     - offset_shift by at most 8.6 uV
+   * - comp_noise
+     - all three
+     - 3 of 3
+     - none
    * - model
      - tt
-     - not finished
-     -
+     - sndr_nominal 49.38 dB, model_placement_first and _last 0.2475 and 0.3408 mV (nominal run)
+     - before has no samples; after, sndr 49.27 to 49.34 dB over the four samples
 
 A residue moves by one grid step when the trip point it is measured from moves across the
 step's edge. In seven of the eight differing residues the trip point moved by 5 to 11 uV, in
@@ -209,7 +228,12 @@ the direction that moves the residue as it moved. In the eighth (ff_hot, sample 
 positive side) the trip point moved by 0.5 uV, and the grid point at 0.53 mV gave rdy at DONE
 0.58 V before and 0.68 V after, both within 0.1 V of vdd/2, so that point lies on the edge
 of capture. Each trip point is held within its tolerance, so two searches may differ by up to
-twice it (16 uV in placement, 20 uV in offset, 40 uV in a shift).
+twice it (16 uV in placement, 20 uV in offset, 40 uV in a shift); the offset shifts moved by
+at most 11.7 uV and the sigma over 30 samples by 0.3 uV.
+
+The model bench's nominal run at tt gave the same figures before and after. Its four
+samples had no before run; their SNDR of 49.27 to 49.34 dB equals that of the CI run of
+4b0c1f3 at tt.
 
 The tone bench's transistor frames are unchanged. Its model ran on parameters that differ
 from 9e8de84's only in the trip points at the eight common modes, by at most 6 uV (the model
