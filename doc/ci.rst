@@ -21,13 +21,12 @@ Each figure is the user plus system time that ``/usr/bin/time -v`` reports for
 run from a copy of the commit named, with N the largest sample count of the bench's rows at
 that corner (and the nominal run that ``signoff sim`` adds), so that each bench and corner
 runs what ``signoff run`` runs. "Before" is commit 9e8de84, "after" the commit given in the
-table. The runs shared four cores with each other, up to about twelve simulations at once,
-so each figure may read several percent high against a quiet machine, and before and after
-ran under different loads. The tone bench's transistor frames, which no change touched,
-read 60.4 CPU-minutes at about five simulations to a core, against an estimate of 47 from
-a quieter run, so a figure taken under load may read a quarter high. Each run's folder is
-build/cpu/before/BENCH.CORNER.sN or build/cpu/after/BENCH.CORNER.sN, with the values of its
-rows in spec/values.csv (build/ is not committed).
+table. The runs shared four cores with each other, up to about twenty simulations at once,
+and before and after ran under different loads. The tone bench, whose transistor frames no
+change touched, read 60.4 CPU-minutes under that load against an estimate of 47 from a
+quieter run, so a figure taken under load may read high by as much as a quarter. Each
+run's folder is build/cpu/before/BENCH.CORNER.sN or build/cpu/after/BENCH.CORNER.sN, with
+the values of its rows in spec/values.csv (build/ is not committed).
 
 CPU time by bench and corner
 ----------------------------
