@@ -169,7 +169,12 @@ off in the whole converter (doc/failures.rst), so it only centres a bracket 16 t
 final 13.73 uV, which two edge runs check and four halvings narrow. At tt without mismatch
 the search took 8 runs in place of 17 and gave -175.2 to -161.5 uV, where the old search
 (stopped after its search) gave -178.5 to -164.8 uV; bracket_uv stays 13.7329, the trip
-frame is forced with 8 bits and code 128, and the +1 LSB frame is not forced.
+frame is forced with 8 bits and code 128, and the +1 LSB frame is not forced. Over the
+mismatch samples at tt, whose trip points lie up to about 3 mV from zero, the bracket held
+the trip point in sample 2 (+149.9 to +163.6 uV, from +204.8 uV interpolated) but not in
+samples 1 and 3, which fell back to the search from 1 LSB and so cost four runs more than
+before; the pair of runs should follow the interpolated point, as in the placement bench,
+before the bracket is set.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
