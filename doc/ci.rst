@@ -101,6 +101,12 @@ CPU time by bench and corner
      - 14.2
      - e71b34a
    * - model
+     - ss_cold
+     - 5
+     - not measured
+     - 16.9
+     - e71b34a
+   * - model
      - ff_hot
      - 5
      - not measured
@@ -114,9 +120,9 @@ CPU time by bench and corner
      - e71b34a
    * - metastability
      - tt
-     - 1 (nominal)
+     - 5
      - not measured
-     - 5.9
+     - 27.8
      - e71b34a
 
 Over the benches measured both ways (placement, offset and comp_noise at every corner) the
@@ -243,8 +249,10 @@ at most 11.7 uV and the sigma over 30 samples by 0.3 uV.
 
 The model bench's nominal run at tt gave the same figures before and after. Its four
 samples had no before run; their SNDR of 49.27 to 49.34 dB equals that of the CI run of
-4b0c1f3 at tt. At ff_hot the after run gave 49.32 to 49.39 dB, against 49.32 to 49.38 dB in
-that CI run, and sndr_nominal 49.38 dB.
+4b0c1f3 at tt. At ss_cold they gave 49.28 to 49.34 dB (the same as that CI run) and at
+ff_hot 49.32 to 49.39 dB (49.32 to 49.38 dB there). The metastability bench's five runs at
+tt met every row, with bracket_uv 13.7329 in each, the trip frame forced with 8 bits and no
+code error, and the +1 LSB frame not forced.
 
 The tone bench's transistor frames are unchanged. Its model ran on parameters that differ
 from 9e8de84's only in the trip points at the eight common modes, by at most 6 uV (the model
@@ -260,10 +268,9 @@ What was not run
   metastability bench and of convert, midrail, sampler, cdac, tau, logic and flow, and of the
   comparator, deadline and detector configurations. The brief's estimates stand for them:
   tone about 47 CPU-minutes, model about 60, metastability 41, convert 40.
-- After figures of the model bench at ss_cold and of the metastability bench with its four
-  samples at tt and at ss_cold and ff_hot (those runs had not finished when this was
-  written); the metastability figure in the table is one nominal run at tt
-  (build/cpu/try/meta2).
+- After figures of the metastability bench at ss_cold and ff_hot. Its nominal run alone at
+  tt took 5.9 CPU-minutes (build/cpu/try/meta2); with two of its four samples falling back
+  to the full search, the bench at tt took 27.8.
 - ``make test`` took 12.9 CPU-seconds (e71b34a, 180 passed) and ``make layout`` 8.4
   CPU-seconds (9e8de84). The flow bench was not timed here; doc/flow.rst gives about 64 CPU-seconds.
 
