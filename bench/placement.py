@@ -1,8 +1,9 @@
 """Placement of DL against the comparator's decisions, with the deadline and detector loads.
 
 At the first, fourth and last decision's common mode (0.45 V, 55 mV and 2.3 mV) the trip
-point is bisected on the sign of outp - outn, then, on each side of it, the smallest residue
-whose decision is captured as ready at DONE. Four whole cycles give DL and DONE delays, the
+point is interpolated from the latch's early difference in two runs and confirmed by two runs
+on either side of it, then, on each side of it, the smallest residue whose decision is
+captured as ready at DONE. Four whole cycles give DL and DONE delays, the
 captured levels and the reset levels at 1 LSB and at full scale of either sign.
 """
 
@@ -14,22 +15,42 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure.codes import LSB
+from measure.search import first_passing
+from measure.trip import zero_crossing
+from measure.wrdata import read_table
 
 directory = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 half = vdd / 2
 
 COMMON_MODES = {"msb": 0.45, "mid": 55e-3, "lsb": 2.3e-3}
+CASES = ("msb", "lsb", "full_pos", "full_neg")
 CLOCK = 0.5e-9
 SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises DONE by 3 ns
 TRIP_STEP = 10e-12                    # 5 ps gave the same trip points within 16 uV
 SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
 TRIP_TOLERANCE = 16e-6               # 8 uV gave the same residues within 8 uV
+TRIP_PAIR = 0.5e-3                   # the latch difference stays linear within 1 mV of the trip point
+LINEAR_LEVEL = 0.1                   # la - lb read at 50, 100 and 200 mV gave trip points within 5 uV
+PAIRS = 3
+STEPS = 3
 RESIDUE_RANGE = (50e-6, 3e-3)
-RESIDUE_STEPS = 5                    # 60 to 1 in five halvings of the log: 14% steps
+RESIDUE_POINTS = 33                  # 60 to 1 in 32 steps of the log, 14% each
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.I | re.M)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+
+# The model's block run needs the first and last decisions only, so it names them here and
+# skips the 55 mV search and the full-scale cycles.
+parts = os.environ.get("PLACEMENT_PARTS", "").split()
+if parts:
+    unknown = set(parts) - set(COMMON_MODES) - set(CASES)
+    if unknown or "msb" not in parts:
+        sys.exit(f"PLACEMENT_PARTS names {' '.join(sorted(unknown)) or 'no msb'}")
+    COMMON_MODES = {label: value for label, value in COMMON_MODES.items() if label in parts}
+    CASES = tuple(label for label in CASES if label in parts)
 
 FIXTURE = """\
 vdd vdd 0 {{vdd}}
@@ -61,6 +82,13 @@ let sign = diff[length(diff) - 1]
 echo "sign = $&sign"
 """
 
+# a sign run that also keeps the latch's own nodes for the interpolation
+LATCH = SIGN + """\
+set wr_singlescale
+set wr_vecnames
+wrdata latch.txt v(xcomparator.la) v(xcomparator.lb)
+"""
+
 CAPTURE = """\
 stop when v(done) > {high!r}
 tran {step} {stop!r}
@@ -69,6 +97,9 @@ meas tran rdy_done find v(rdy) at=tdone
 meas tran bit_done find v(bit) at=tdone
 echo "rdy_done = $&rdy_done"
 echo "bit_done = $&bit_done"
+set wr_singlescale
+set wr_vecnames
+wrdata capture.txt v(outp) v(outn) v(dl)
 """
 
 # 5 ps steps gave DL and DONE within 1 ps of 2 ps steps, and the same power within 0.1%
@@ -110,7 +141,8 @@ def simulate(name, common_mode, difference, control):
         FIXTURE.format(positive=common_mode + difference / 2, negative=common_mode - difference / 2, clock=CLOCK),
         ".control",
         "set num_threads=1",
-        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)",
+        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)"
+        + (" v(xcomparator.la) v(xcomparator.lb)" if "latch.txt" in control else ""),
         control,
         ".endc",
         ".end",
@@ -130,8 +162,8 @@ def simulate(name, common_mode, difference, control):
     return figures
 
 
-def point(name, common_mode, difference, step, needed):
-    template = SIGN if needed == ["sign"] else CAPTURE
+def point(name, common_mode, difference, step, needed, template=None):
+    template = template or (SIGN if needed == ["sign"] else CAPTURE)
     control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT, half=half, high=0.8 * vdd)
     figures = simulate(name, common_mode, difference, control)
     missing = [key for key in needed if key not in figures]
@@ -141,10 +173,48 @@ def point(name, common_mode, difference, step, needed):
 
 
 def trip(label, common_mode, low, high):
-    """Bisection on the sign of outp - outn. A bracket edge that the bisection never left is
-    checked at the end, and a wrong one widens the bracket to 30 mV and starts again."""
+    """The trip point, interpolated and confirmed, or else bisected on the sign of outp - outn
+    from low to high. A bracket edge that the bisection never left is checked at the end, and a
+    wrong one widens the bracket to 30 mV and starts again."""
     def positive(difference, run):
         return point(f"trip_{label}_{run}", common_mode, difference, TRIP_STEP, ["sign"])["sign"] > 0
+
+    def latch(difference, run):
+        name = f"trip_{label}_{run}"
+        point(name, common_mode, difference, TRIP_STEP, ["sign"], LATCH)
+        table = read_table(directory / name / "latch.txt", ["v(xcomparator.la)", "v(xcomparator.lb)"])
+        return difference, table["time"], table["v(xcomparator.la)"] - table["v(xcomparator.lb)"]
+
+    def interpolate():
+        centre = (low + high) / 2
+        for pair in range(PAIRS):
+            estimate = zero_crossing(latch(centre - TRIP_PAIR, f"pair{pair}_low"),
+                                     latch(centre + TRIP_PAIR, f"pair{pair}_high"), LINEAR_LEVEL)
+            if estimate is None or not low <= estimate <= high:
+                return None
+            if abs(estimate - centre) <= TRIP_PAIR:
+                break
+            centre = estimate
+        else:
+            return None
+
+        # Two runs half the tolerance either side leave the trip point within the bisection's
+        # own bracket. A bracket that both leave on one side moves by the tolerance, up to
+        # STEPS times, until its runs differ.
+        below, above = estimate - TRIP_TOLERANCE / 2, estimate + TRIP_TOLERANCE / 2
+        signs = [positive(below, "confirm_low"), positive(above, "confirm_high")]
+        for step in range(STEPS + 1):
+            if signs == [False, True]:
+                return (below + above) / 2
+            if step == STEPS or signs == [True, False]:
+                return None
+            if signs == [True, True]:
+                below, above = below - TRIP_TOLERANCE, below
+                signs = [positive(below, f"confirm_low_{step}"), True]
+            else:
+                below, above = above, above + TRIP_TOLERANCE
+                signs = [False, positive(above, f"confirm_high_{step}")]
+        return None
 
     def bisect(low, high, prefix):
         edge_low, edge_high = low, high
@@ -162,7 +232,10 @@ def trip(label, common_mode, low, high):
             return None
         return (low + high) / 2
 
-    found = bisect(low, high, "")
+    found = interpolate()
+    if found is None:
+        print(f"trip point at {common_mode * 1e3:g} mV: interpolation not confirmed, bisecting")
+        found = bisect(low, high, "")
     if found is None:
         found = bisect(-30e-3, 30e-3, "wide_")
     if found is None:
@@ -170,32 +243,70 @@ def trip(label, common_mode, low, high):
     return found
 
 
-def resolving_residue(label, common_mode, trip_point, sign):
-    """Smallest residue on one side of the trip point that is captured as ready at DONE.
+def margin(folder, sign):
+    """DL's rise less the latch's decision (its output difference past vdd/2), s, or None."""
+    table = read_table(folder / "capture.txt", ["v(outp)", "v(outn)", "v(dl)"])
+    times = table["time"]
+    decided = np.nonzero(sign * (table["v(outp)"] - table["v(outn)"]) >= half)[0]
+    risen = np.nonzero(table["v(dl)"] >= half)[0]
+    if decided.size == 0 or risen.size == 0 or decided[0] == 0 or risen[0] == 0:
+        return None
+    return float(crossing(times, table["v(dl)"], risen[0], half)
+                 - crossing(times, sign * (table["v(outp)"] - table["v(outn)"]), decided[0], half))
 
-    A bound that already resolves, or one that does not, ends the search there, and the
-    figure then lies outside the range that the rows allow."""
+
+def crossing(times, values, index, level):
+    share = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return times[index - 1] + share * (times[index] - times[index - 1])
+
+
+def resolving_residue(label, common_mode, trip_point, sign, learnt=None):
+    """Smallest residue on one side of the trip point that is captured as ready at DONE, on a
+    grid of RESIDUE_POINTS from RESIDUE_RANGE[0] to RESIDUE_RANGE[1], and what the search
+    learnt: the latch's margin before DL at which a decision is just captured, and its tau.
+
+    A decision is captured when the latch decides early enough before DL, and that margin
+    grows with tau ln(residue). Given the margin and tau learnt by an earlier search, one run
+    predicts the grid point where this side's decisions start to be captured, and that point
+    and the one below it are simulated first. Without them the grid is bisected. A bound that
+    already resolves, or one that does not, ends the search there, and the figure then lies
+    outside the range that the rows allow."""
     side = "pos" if sign > 0 else "neg"
+    grid = [RESIDUE_RANGE[0] * (RESIDUE_RANGE[1] / RESIDUE_RANGE[0]) ** (index / (RESIDUE_POINTS - 1))
+            for index in range(RESIDUE_POINTS)]
+    margins = {}
 
-    def ready(residue, run):
-        figures = point(f"residue_{label}_{side}_{run}", common_mode, trip_point + sign * residue, SEARCH_STEP,
-                        ["rdy_done", "bit_done"])
+    def ready(index):
+        name = f"residue_{label}_{side}_{index}"
+        figures = point(name, common_mode, trip_point + sign * grid[index], SEARCH_STEP, ["rdy_done", "bit_done"])
+        margins[index] = margin(directory / name, sign)
         right_bit = (figures["bit_done"] > half) == (sign > 0)
         return figures["rdy_done"] > half and right_bit
 
-    low, high = RESIDUE_RANGE
-    for run in range(RESIDUE_STEPS):
-        middle = math.sqrt(low * high)
-        if ready(middle, run):
-            high = middle
-        else:
-            low = middle
-    # a bound the search never left is simulated: past it, the figure is that bound
-    if low == RESIDUE_RANGE[0] and ready(low, "low"):
-        return low
-    if high == RESIDUE_RANGE[1] and not ready(high, "high"):
-        return high
-    return math.sqrt(low * high)
+    def guess():
+        if learnt is None:
+            return None
+        known = [(index, value) for index, value in margins.items() if value is not None]
+        if not known:
+            return learnt["index"]
+        index, value = known[-1]
+        # the grid point whose margin first reaches the learnt one
+        steps = (learnt["margin"] - value) / (learnt["tau"] * math.log(grid[1] / grid[0]))
+        return index + math.ceil(steps)
+
+    low, high = first_passing(RESIDUE_POINTS, ready, guess, guesses=3)
+    own = None
+    if margins.get(low) is not None and margins.get(high) is not None:
+        known = sorted((index, value) for index, value in margins.items() if value is not None)
+        if len(known) >= 2:
+            slope = np.polyfit([math.log(grid[index]) for index, _ in known], [value for _, value in known], 1)[0]
+            if slope > 0:
+                own = {"index": high, "margin": (margins[low] + margins[high]) / 2, "tau": float(slope)}
+    if high == 0:
+        return grid[0], own
+    if low == RESIDUE_POINTS - 1:
+        return grid[-1], own
+    return math.sqrt(grid[low] * grid[high]), own
 
 
 def cycle(name, common_mode, difference):
@@ -215,29 +326,44 @@ def wrong_levels(figures, expect_bit):
     return count + sum(figures[key] > 0.1 * vdd for key in ("rdy_reset", "bit_reset", "dl_reset", "done_reset"))
 
 
-# trip points: the MSB's from +-8 mV, the later ones within 3 mV of it (wider if not there)
+# trip points: the MSB's within 8 mV of zero, the later ones within 3 mV of it (wider if not there)
 trips = {"msb": trip("msb", COMMON_MODES["msb"], -8e-3, 8e-3)}
-for label in ("mid", "lsb"):
+for label in [label for label in COMMON_MODES if label != "msb"]:
     trips[label] = trip(label, COMMON_MODES[label], trips["msb"] - 3e-3, trips["msb"] + 3e-3)
 for label, value in trips.items():
     print(f"trip_{label}_mv = {value * 1e3:.4f}")
 
 # residues resolving by DL, both sides, three common modes
+# The first search on each side bisects and learns the capture margin and tau that lead the
+# guesses of the later ones on that side. The two sides need their own: at tt the margin at
+# which a decision is just captured differed by about 8 ps between them.
 searches = [(label, sign) for label in COMMON_MODES for sign in (1, -1)]
+residues = {}
+learnt = {}
 with concurrent.futures.ThreadPoolExecutor(3) as pool:
-    residues = list(pool.map(lambda job: resolving_residue(job[0], COMMON_MODES[job[0]], trips[job[0]], job[1]), searches))
-for (label, sign), residue in zip(searches, residues):
+    def search(job, hint=None):
+        label, sign = job
+        return resolving_residue(label, COMMON_MODES[label], trips[label], sign, hint)
+
+    leads = searches[:2]
+    for job, (residue, own) in zip(leads, pool.map(search, leads)):
+        residues[job], learnt[job[1]] = residue, own
+    rest = searches[2:]
+    for job, (residue, _) in zip(rest, pool.map(lambda job: search(job, learnt[job[1]]), rest)):
+        residues[job] = residue
+for (label, sign), residue in residues.items():
     print(f"residue_{label}_{'pos' if sign > 0 else 'neg'}_mv = {residue * 1e3:.4f}")
 
 # whole cycles: 1 LSB above the trip at the MSB and LSB common modes, full scale both ways
 cases = {
     "msb": (COMMON_MODES["msb"], trips["msb"] + LSB, True),
-    "lsb": (COMMON_MODES["lsb"], trips["lsb"] + LSB, True),
+    "lsb": (COMMON_MODES.get("lsb"), trips.get("lsb", 0) + LSB, True),
     "full_pos": (0.45, 0.9, True),
     "full_neg": (0.45, -0.9, False),
 }
 wrong = 0
-for label, (common_mode, difference, expect_bit) in cases.items():
+for label in CASES:
+    common_mode, difference, expect_bit = cases[label]
     figures = cycle(f"cycle_{label}", common_mode, difference)
     wrong += wrong_levels(figures, expect_bit)
     print(f"dl_{label}_ns = {figures['dl_ns']:.4f}")
