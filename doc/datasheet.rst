@@ -592,7 +592,9 @@ signoff/pending lists what is still open:
 - routed-done: the routed conversion control delays done by a delay cell (0.6 ns slow), so
   the DAC moves later on silicon than in the co-simulated benches, which run the RTL. A
   convert run with DONE a further 1.0 ns late kept 0 LSB error at ss_cold and tt.
-- ci-budget: CI takes more CPU time than its aim.
+- ci-budget: CI takes more CPU time than its aim (doc/ci.rst).
+- placement-margin: over 30 samples a corner every resolving residue is inside 0.1 to
+  1.5 mV, but the three-sigma band is not (doc/placement_stats.rst).
 - capture_mtbf, capture-regenerating: the capture hands the register rdy or bit in
   transition far more often than once in 1000 years (see Capture and the register).
 
