@@ -162,6 +162,5 @@ in signoff/pending, which CI prints.
 - doc/flow.rst: the conversion control's stock OpenROAD flow and its constraints.
 - doc/placement_stats.rst: the residue resolving by DL over 30 mismatch samples a corner
   (`make placement-stats`).
-- doc/ci.rst: CPU time of CI by bench and corner, and the cuts made to it.
 - doc/crossings.rst: the blocks' shortest benches at the crossings of the ranges (`make crossings`).
 - doc/ci.rst: CPU time of CI's benches by corner, and what cut it.
