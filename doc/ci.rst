@@ -263,10 +263,10 @@ the same agreement, frames and SNDR.
 What was not run
 ----------------
 
-- The whole ``.ci/run``; its total is left to the lead's CI run.
+- The whole ``.ci/run`` with these cuts alone; the whole CI run after them is given below.
 - Before figures of the tone bench, of the model bench (except its nominal run at tt), of the
   metastability bench and of convert, midrail, sampler, cdac, tau, logic and flow, and of the
-  comparator, deadline and detector configurations. The brief's estimates stand for them:
+  comparator, deadline and detector configurations. The estimates written in signoff/pending at 9e8de84 stand for them:
   tone about 47 CPU-minutes, model about 60, metastability 41, convert 40.
 - After figures of the metastability bench at ss_cold and ff_hot. Its nominal run alone at
   tt took 5.9 CPU-minutes (build/cpu/try/meta2); with two of its four samples falling back
