@@ -5,9 +5,25 @@ CI (``.ci/run``) builds the environment, runs ``make test``, draws the cells and
 ``signoff run`` on barmeta, comparator, deadline and detector. Its CPU time goes almost all
 into the barmeta benches that simulate the extracted comparator, deadline and detector or the
 whole converter. On a clean clone it took 292 to 316 CPU-minutes (user plus system,
-``/usr/bin/time``; 316 in the CI run of 4b0c1f3), against an aim of 180 CPU-minutes that
-must leave about 10 for a capture bench still to come. The whole ``.ci/run`` was not run
-for this document; the figures below are per bench and corner.
+``/usr/bin/time``; 316 in the CI run of 4b0c1f3), against an aim of 180 CPU-minutes, so that
+a machine with two cores finishes in about 100 minutes.
+
+Whole CI run
+------------
+
+``.ci/run`` on a clean clone of e3932d8 with an empty HOME, under ``/usr/bin/time -v`` and
+``taskset -c 2-7`` (six cores), took 53 minutes and 292 CPU-minutes (17366 s user, 151 s
+system) and exited 0: SIGNOFF OPEN for barmeta (53 of 55 spec items, the two open being the
+capture rows that signoff/pending lists, and 3 of 3 faults), SIGNOFF PASS for comparator,
+deadline and detector. A second clean clone ran at the same time under ``taskset -c 0,1``;
+at 292 CPU-minutes it needs at least 146 minutes on two cores, past CI's 120.
+
+The cuts below took about 25 CPU-minutes off the benches they touched, and the new capture
+bench added about 16 (thirteen runs of about 75 CPU-seconds), so CI is still about 110
+CPU-minutes over its aim. The tone bench (about 50 to 60 CPU-minutes, its 64 transistor
+frames untouched), the convert bench (about 40, its 50 ps step kept) and the model bench's
+block runs at each corner and sample are where the rest must come from. ci-budget stays in
+signoff/pending.
 
 How a figure was measured
 -------------------------

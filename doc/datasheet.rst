@@ -74,9 +74,11 @@ at ss_cold, each costing at most 1 LSB.
 Electrical characteristics
 --------------------------
 
-All figures below come from the CI run of commit 4b0c1f3 (``.ci/run`` on a clean clone,
-2026-12-25), unless a row says otherwise; the CI run of 55233a8 gave the same figures to the
-last digit. The comparator, deadline and detector are their
+All figures below come from the CI run of commit e3932d8 (``.ci/run`` on a clean clone,
+2026-12-25), unless a row says otherwise. Where both have them, they equal those of the CI
+run of 4b0c1f3 except for two placement ranges over samples (tt and ff_hot at 2.3 mV) and
+the model's figures of one or two samples, where the trip searches now settle a few uV
+elsewhere (doc/ci.rst). The comparator, deadline and detector are their
 extracted layouts (capacitance) in every bench; the sampler and the CDAC are schematics, so
 a whole-converter figure is from transistors with those two blocks on their schematics.
 Model figures come from the model with its parameters from block runs at the same corner.
@@ -97,7 +99,7 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot 
      - 47 dB (48.5 stretch)
      - 49.27 to 49.34
      - 49.28 to 49.34
-     - 49.32 to 49.38
+     - 49.32 to 49.39
      - model, model
    * - SNDR, the same without mismatch
      - 47 dB
@@ -107,9 +109,9 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot 
      - model, model
    * - SFDR, the same tone, 4 mismatch samples
      -
-     - 67.9 to 69.3
+     - 67.9 to 69.1
      - 68.0 to 68.9
-     - 67.4 to 70.9
+     - 67.4 to 71.0
      - model, model
    * - ENOB, the same tone
      -
@@ -119,9 +121,9 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot 
      - model, model
    * - Forced decisions in 4096 frames
      -
-     - 357 to 385
-     - 991 to 1062
-     - 654 to 690
+     - 357 to 384
+     - 992 to 1062
+     - 654 to 689
      - model, model
    * - Missing codes over the codes the tone reaches
      -
@@ -250,9 +252,9 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot 
      - extracted, placement
    * - The same over 10 samples
      - 0.1 to 1.5 mV
-     - 0.22 to 0.53
+     - 0.22 to 0.61
      - 0.61 to 1.48
-     - 0.36 to 1.15
+     - 0.41 to 1.15
      - extracted, placement
    * - Residue resolving by DL in the model, first and last decision
      - 0.02 to 7.03 mV
@@ -348,7 +350,7 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
        pin, ahead of the routed logic's delay cell, which leaves the band wider than on
        silicon.
 
-.. list-table:: Capture of today's detector (capture bench, extracted, ``signoff sim`` at e7f10af, nominal)
+.. list-table:: Capture of today's detector (capture bench, extracted, CI run of e3932d8)
    :header-rows: 1
    :widths: 40 10 12 12 12
 
@@ -359,39 +361,44 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
      - ff_hot
    * - Capture time constant tau_c, p and n side
      -
-     - 70.2, 61.8 ps
-     - 244.2, 234.6 ps
-     - 35.8, 31.4 ps
+     - 69.3, 61.5 ps
+     - 245.0, 234.4 ps
+     - 36.0, 31.2 ps
    * - Latch tau at 2.3 mV
      -
-     - 26.0 ps
-     - 53.3 ps
-     - 18.6 ps
+     - 25.9 ps
+     - 53.2 ps
+     - 18.7 ps
    * - DONE after DL; register setup
      -
      - 417, 116 ps
      - 568, 198 ps
-     - 338, 75 ps
-   * - Boundary after DL, p side; r_b
+     - 338, 74 ps
+   * - Boundary after DL, p side; r_b, p and n side
      -
-     - -88 ps; 0.36 mV
-     - -177 ps; 0.83 mV
-     - -56 ps; 0.71 mV
+     - -89 ps; 0.37, 0.29 mV
+     - -178 ps; 0.85, 0.72 mV
+     - -56 ps; 0.72, 0.55 mV
    * - Band of edge times, both sides
      -
      - 10^-10.56 s
      - 10^-10.28 s
-     - 10^-11.41 s
+     - 10^-11.42 s
    * - Mean time between register inputs in transition
      - 10^3 years
-     - 10^-13.19 years (one conversion in 20)
+     - 10^-13.21 years (one conversion in 19)
      - 10^-13.54 years (one in 9)
-     - 10^-12.78 years (one in 52)
-   * - The same over 10 mismatch samples (``--samples 10`` at d00af5c with the bracket fix)
+     - 10^-12.79 years (one in 51)
+   * - The same over 10 mismatch samples
      - 10^3 years
      -
      - 10^-13.68 to 10^-13.37 years
      -
+
+On the ready side of each capture the swept edges (10 ps, 1 ps and 100 fs from the
+boundary) still settle after the window has started, so the band is seen in the sweep itself
+(band_swept = 2) as well as in the fit; the unready side never leaves its rail. A capture that
+meets the row will have its band from the fit alone.
 
 Today's capture misses the row at every corner: a precharged node cut at DL and a weak hold
 loop barely regenerate, most of all at ss, 1.08 V and -40 C, where the minimum-length

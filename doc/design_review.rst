@@ -297,5 +297,8 @@ placement runs near the resolving residue run again with rdy read around DONE.
    * - R22
      - CI took 297 CPU-minutes, about 150 minutes on two cores against CI's 120.
      - Serious
-     - The searches made cheaper with every row, corner, sample and fault kept (doc/ci.rst).
-     - The pinned CI run recorded in doc/ci.rst.
+     - Open. The searches were made cheaper with every row, corner, sample and fault kept,
+       and the capture bench was added: 292 CPU-minutes in the CI run of e3932d8
+       (doc/ci.rst). Tone, convert and the model's block runs are next.
+     - doc/ci.rst (CPU time by bench and corner, and the whole CI run); ci-budget in
+       signoff/pending.

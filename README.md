@@ -78,21 +78,22 @@ main ones, from the CI run named there:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| SNDR at 4.949 MHz, -0.5 dBFS, 4 mismatch samples | 47 dB | 49.27 to 49.34 | 49.28 to 49.34 | 49.32 to 49.38 | model |
+| SNDR at 4.949 MHz, -0.5 dBFS, 4 mismatch samples | 47 dB | 49.27 to 49.34 | 49.28 to 49.34 | 49.32 to 49.39 | model |
 | Model against transistors, 64 frames of 4.84375 MHz | 1 LSB | 1 | | | tone |
 | Code error over 19 held levels, and after the supply ramp | 1 LSB | 0, 0 | 0, 0 | 0, 0 | transistors |
 | Comparator noise (.noise estimate, worst common mode) | 1.2 mV rms | 0.31 | 0.24 | 0.35 | extracted |
 | Latch tau at -40 C and 85 C | 60 ps | | 54.4, 46.1 | | extracted |
-| Residue resolving by DL, nominal and 10 samples | 0.1 to 1.5 mV | 0.17 to 0.53 | 0.32 to 1.48 | 0.28 to 1.15 | extracted |
-| Capture time constant; mean time between register inputs in transition (capture bench, e7f10af, missed, pending) | 10^3 years | 70 ps; 10^-13.2 years | 245 ps; 10^-13.5 years | 36 ps; 10^-12.8 years | extracted |
+| Residue resolving by DL, nominal and 10 samples | 0.1 to 1.5 mV | 0.17 to 0.61 | 0.32 to 1.48 | 0.28 to 1.15 | extracted |
+| Capture time constant; mean time between register inputs in transition (missed, pending; CI run of e3932d8) | 10^3 years | 69 ps; 10^-13.2 years | 245 ps; 10^-13.5 years | 36 ps; 10^-12.8 years | extracted |
 | Sampler SFDR | 60 dB | 90.6 | 81.7 | 91.7 | schematic |
 | Analog supply and reference power | 120 uW | 104.3 | | | transistors |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | Routed slack, setup and hold (flow's slow and fast corners) | 0 ns | 0.31, 0.42 slow; 0.38, 0.15 fast | | | routed |
 
-Figures from the CI run of commit 4b0c1f3 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25: 44 minutes and 316 CPU-minutes on 8 cores; SIGNOFF PASS for barmeta, with 53 of
-53 spec items and 3 of 3 planted faults caught, and for comparator, deadline and detector).
+Figures from the CI run of commit e3932d8 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-25, on six cores beside a second CI run: 53 minutes and 292 CPU-minutes; SIGNOFF OPEN
+for barmeta, with 53 of 55 spec items met, the two capture rows open as signoff/pending
+lists, and 3 of 3 planted faults caught; SIGNOFF PASS for comparator, deadline and detector).
 
 The metastability rows read forced[7], the MSB decision's own forced bit: at the trip point
 plus 1 LSB the input sits on the 128/129 transition, so the LSB decision is forced and the
