@@ -33,8 +33,11 @@ ss_cold unless a note says otherwise.
    inversions later, PMOS loads on while neither node has fallen (a NAND of the two
    nodes) and weak cross PMOS keepers after. At ss_cold it regenerated with 40 to 44 ps,
    but its boundary moved to 100 ps after DL, and at tt and ff_hot a decision 400 ps after
-   DL was still captured as ready: the window was too short for the input to win over the
-   latch's own asymmetry (the dummy load on the clear node), so it set itself.
+   DL was still captured as ready. With the dummy load on the clear node matched and the
+   window five inversions long it did the same, and the waveforms at tt show why: both
+   nodes fall together at DL, the NAND turns the loads off before they have split, and the
+   latch is left in the dead zone on its weak keepers. The loads must stay on until the
+   nodes have split (one high and one low), or until DONE.
 
 No capture of these meets the mean time of 1000 years, which needs about 38 of the capture's
 time constants between the boundary and the start of the register's setup window. The
