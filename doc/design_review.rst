@@ -243,9 +243,9 @@ placement runs near the resolving residue run again with rdy read around DONE.
      - Serious
      - Open. The capture bench measures it: the capture's own time constant is 36, 70 and
        245 ps at ff_hot, tt and ss_cold, and a register input is in transition in about
-       one conversion in ten. Four attempts at a regenerating capture are recorded in
+       one conversion in ten. Five attempts at a regenerating capture are recorded in
        doc/failures.rst; the best, a current-biased latch sampled in a window, reached
-       44 ps at ss_cold on the schematic but set itself at tt and ff_hot.
+       42 to 55 ps at every corner on the schematic, not yet drawn or placed.
      - capture bench, rows capture_mtbf and capture_mtbf_mismatch (at least 10^3 years),
        both listed in signoff/pending.
    * - R16

@@ -11,7 +11,7 @@ The capture bench on today's detector (extracted, ``signoff sim signoff/barmeta.
 --corner C --samples 0`` at e7f10af) gives the capture's own time constant as 245, 70 and
 36 ps at ss_cold, tt and ff_hot, and the register sees rdy or bit in transition in about one
 conversion in 9, 20 and 50. The precharged node is cut at DL and left to a weak hold loop,
-so what it holds at DL barely regenerates. We made four attempts at a capture released at
+so what it holds at DL barely regenerates. We made five attempts at a capture released at
 DL, each on the schematic with the capture bench run by hand (build/exp, not committed), at
 ss_cold unless a note says otherwise.
 
@@ -38,6 +38,15 @@ ss_cold unless a note says otherwise.
    nodes fall together at DL, the NAND turns the loads off before they have split, and the
    latch is left in the dead zone on its weak keepers. The loads must stay on until the
    nodes have split (one high and one low), or until DONE.
+
+5. The fourth latch with its loads switched off only once the nodes have split (an AOI of
+   each node with the other's low-threshold inverter), the clear node's dummy load matched
+   and a window of five inversions. It worked at all three corners: tau_c 55, 45 and 42 ps
+   at ss_cold, tt and ff_hot, with the band from the fit (10^-13.2, 10^-10.6 years at
+   ss_cold and ff_hot with today's DONE). Its boundary lies 60 to 130 ps after DL, where
+   today's lies 55 to 180 ps before it, so DL would have to move about 200 ps earlier; at
+   tt the unready runs of the n side were still unsettled 1.5 ns after DONE, which is not
+   understood yet.
 
 No capture of these meets the mean time of 1000 years, which needs about 38 of the capture's
 time constants between the boundary and the start of the register's setup window. The
