@@ -46,16 +46,17 @@ ss_cold unless a note says otherwise.
    ss_cold and ff_hot with today's DONE). Its boundary lies 60 to 130 ps after DL, where
    today's lies 55 to 180 ps before it, so DL would have to move about 200 ps earlier; at
    tt the unready runs of the n side were still unsettled 1.5 ns after DONE, which is not
-   understood yet.
+   understood yet. With eight more L = 0.5 um stages in DONE's tail (DONE 1.8, 1.5 and
+   1.3 ns after DL at ss_cold, tt and ff_hot) the mean time reached 10^-2.7 years at ss_cold
+   and 10^0 at ff_hot, about 33 of its time constants from the boundary to the window.
 
 No capture of these meets the mean time of 1000 years, which needs about 38 of the capture's
-time constants between the boundary and the start of the register's setup window. The
-fourth attempt's hang fit at ss_cold (44 ps, 10^-12.6 years) asks for that window to start
-about 1.6 ns later than today's, which puts DONE about 2 ns after DL and, with the MSB's
-late DL, up to 4 ns after CLKC. The DAC's NMOS side settles an MSB-1 step in 3.1 ns at
-ss_cold, so with the routed logic's 1 ns the plates still settle before the next CLKC, by
-about 0.2 ns. The capture must then hold until DL falls, after CLKC, and the window latch
-needs an input that dominates its own asymmetry. Until then the rows capture_mtbf and
+time constants between the boundary and the start of the register's setup window, more where
+the boundary lies after DL. The fifth attempt would need DONE about 2.5 ns after DL at
+ss_cold, which with the MSB's late DL (1.7 ns) puts it past CLKC's fall at 4.17 ns; the
+DAC's NMOS side then needs 3.1 ns, and the routed logic about 1 ns, before the next CLKC. So
+the capture must also get faster (about 35 ps at ss_cold), or CLKC stay high longer with the
+capture held until DL falls, before the row can be met. Until then the rows capture_mtbf and
 capture_mtbf_mismatch stand in signoff/pending.
 
 Comparator over the common-mode range
