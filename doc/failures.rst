@@ -49,6 +49,8 @@ ss_cold unless a note says otherwise.
    understood yet. With eight more L = 0.5 um stages in DONE's tail (DONE 1.8, 1.5 and
    1.3 ns after DL at ss_cold, tt and ff_hot) the mean time reached 10^-2.7 years at ss_cold
    and 10^0 at ff_hot, about 33 of its time constants from the boundary to the window.
+   Twelve sizings at ss_cold (cross pair 0.5 to 2 um, loads 0.3 to 1 um, tail 1.5 to
+   4 um) gave 53 to 109 ps, or left runs unsettled with the larger pairs.
 
 No capture of these meets the mean time of 1000 years, which needs about 38 of the capture's
 time constants between the boundary and the start of the register's setup window, more where
