@@ -204,8 +204,8 @@ print(f"available_ps = {(window_start - t_dl) * 1e12:.1f}")
 END = t_done + SETTLE
 times = reference["time"]
 keep = times <= END
-# The detector runs start LEAD before DL, with clkc just risen, which saves a third of each run;
-# their times are put back on the recorded scale when read.
+# The detector runs start LEAD before DL, with clkc just risen, to skip the quiet part of the
+# record; their times are put back on the recorded scale when read.
 LEAD = 0.8e-9
 EARLY = max(t_dl - LEAD, 0.0)
 
