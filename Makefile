@@ -24,39 +24,52 @@ $(VENV)/done: pyproject.toml
 venv: $(VENV)/done
 
 # conversion control, for the co-simulated benches and the frame test
+# The benches that time DONE are built with -gspecify and annotate the DONE path's SDF. Icarus
+# runs no timing checks and says so for every cell, so those notes are dropped with ifnone's.
+IVERILOG_SDF := $(IVERILOG) -gspecify
+CELL_NOTES := sorry: ifnone|Timing checks are not supported
+
 build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
 	rm -f $@
-	$(IVERILOG) -s sar_ctrl -o $@ $< $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	$(IVERILOG) -s sar_ctrl -o $@ $< $(CELL_MODELS) 2>&1 | { grep -Ev '$(CELL_NOTES)' || true; }
 	test -s $@
+
+# DONE path delays at the slow, typical and fast Liberty corners
+build/rtl/sar_ctrl_%.sdf: scripts/done_sdf.py measure/liberty.py $(VENV)/done
+	@mkdir -p $(@D)
+	$(VENV)/bin/python scripts/done_sdf.py $* $@
+
+SDF_FILES := $(foreach corner,slow typ fast,build/rtl/sar_ctrl_$(corner).sdf)
 
 build/rtl/frame_log.vvp: bench/frame_log.sv rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
 	rm -f $@
-	$(IVERILOG) -s frame_log -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	$(IVERILOG_SDF) -s frame_log -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -Ev '$(CELL_NOTES)' || true; }
 	test -s $@
 
 build/rtl/sar_ctrl_tb.vvp: tests/rtl/sar_ctrl_tb.sv rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
 	rm -f $@
-	$(IVERILOG) -s sar_ctrl_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	$(IVERILOG_SDF) -s sar_ctrl_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -Ev '$(CELL_NOTES)' || true; }
 	test -s $@
 
-# the conversion control around the real-number model
+# the conversion control around the real-number model, DONE on clkc's fall
 build/model/model_tb.vvp: model/model_tb.sv model/barmeta_model.sv rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
 	rm -f $@
-	$(IVERILOG) -s model_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	$(IVERILOG) -s model_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -Ev '$(CELL_NOTES)' || true; }
 	test -s $@
 
 # self-checking bench of the conversion control around the model
 build/rtl/logic_tb.vvp: bench/logic_tb.sv model/barmeta_model.sv rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
 	rm -f $@
-	$(IVERILOG) -s logic_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	$(IVERILOG_SDF) -s logic_tb -o $@ $^ $(CELL_MODELS) 2>&1 | { grep -Ev '$(CELL_NOTES)' || true; }
 	test -s $@
 
-rtl: build/rtl/sar_ctrl.vvp build/rtl/frame_log.vvp build/rtl/sar_ctrl_tb.vvp build/model/model_tb.vvp build/rtl/logic_tb.vvp
+rtl: build/rtl/sar_ctrl.vvp build/rtl/frame_log.vvp build/rtl/sar_ctrl_tb.vvp build/model/model_tb.vvp build/rtl/logic_tb.vvp \
+	$(SDF_FILES)
 
 # drawn cells, from their KLayout scripts
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "build/rtl/logic_tb.vvp"
 SOURCES = [ROOT / "bench/logic_tb.sv", ROOT / "model/barmeta_model.sv", ROOT / "rtl/sar_ctrl.sv"]
 FIGURES = ("failures", "reset_unknowns")
-ERRORS = re.compile(r"^\s*(error|fatal|vvp error|internal error)\b|:\s*(error|fatal)\b|unable to open", re.I | re.M)
+ERRORS = re.compile(r"^\s*(error|fatal|vvp error|internal error)\b|:\s*(error|fatal)\b|unable to open|\bSDF (error|warning)\b",
+                    re.I | re.M)
 MINUTES = 5
 
 # The ideal set holds the nominal values with no mismatch, noise or lag. kT/C noise is still added
@@ -18,6 +19,9 @@ MINUTES = 5
 # input is an odd multiple of half an LSB (3.5 mV), so the expected codes are exact.
 PARAMETERS = ROOT / "tests/cases/model_ideal.txt"
 SEED = 1
+
+# DONE at the slow corner, the latest, which leaves the output register the least time
+SDF = ROOT / "build/rtl/sar_ctrl_slow.sdf"
 
 directory = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic")
 directory.mkdir(parents=True, exist_ok=True)
@@ -27,9 +31,11 @@ if not TESTBENCH.is_file():
 stale = [source.name for source in SOURCES if source.stat().st_mtime > TESTBENCH.stat().st_mtime]
 if stale:
     sys.exit(f"logic: {TESTBENCH.relative_to(ROOT)} is older than {', '.join(stale)}, so it must be rebuilt")
+if not SDF.is_file():
+    sys.exit(f"logic: {SDF.relative_to(ROOT)} is missing, run make rtl")
 
 try:
-    run = subprocess.run(["vvp", "-n", str(TESTBENCH), f"+model={PARAMETERS}", f"+seed={SEED}"],
+    run = subprocess.run(["vvp", "-n", str(TESTBENCH), f"+model={PARAMETERS}", f"+seed={SEED}", f"+sdf={SDF}"],
                          cwd=directory, capture_output=True, text=True, timeout=60 * MINUTES)
 except subprocess.TimeoutExpired:
     sys.exit(f"logic: vvp ran longer than {MINUTES} minutes")

@@ -12,21 +12,41 @@ module logic_tb;
     bit [7:0] forced_masks [5] = '{8'hff, 8'h81, 8'h5a, 8'h24, 8'h03};
 
     reg clk = 1'b0, rst_n;
-    wire done, rdy, model_rdy, decision, trk, clkc, valid, flag;
+    wire rdy, model_rdy, decision, trk, clkc, valid, flag;
     wire [6:0] swp, swn;
     wire [7:0] code, forced;
     real vinp = COMMON, vinn = COMMON, slope_p = 0.0, slope_n = 0.0;
 
     int failures = 0, reset_unknowns = 0;
 
-    // rdy held low on the decisions marked in force_mask (bit 7 is the first decision)
+    // decision under way, from its clkc rise to the next one, so that DONE after clkc's fall
+    // still sees it; bit 7 of a mask is the first decision
+    int decision_index = -1;
+    wire in_frame = decision_index >= 0 && decision_index < 8;
+
+    // rdy held low on the decisions marked in force_mask
     reg [7:0] force_mask = 8'd0;
-    int decision_index = 0;
-    wire hold_rdy = decision_index < 8 && force_mask[7 - decision_index];
+    wire hold_rdy = in_frame && force_mask[7 - decision_index];
     assign rdy = hold_rdy ? 1'b0 : model_rdy;
 
-    sar_ctrl control (.clk, .rst_n, .done, .rdy, .decision, .trk, .clkc, .swp, .swn, .code, .valid, .flag, .forced);
-    barmeta_model analog (.vinp, .vinn, .slope_p, .slope_n, .trk, .clkc, .swp, .swn, .done, .rdy(model_rdy), .decision);
+    // deadlines that never come on the decisions marked in missing_mask
+    // The model's evaluation is stopped just after clkc rises, so rdy and the decision stay as
+    // the rise cleared them until the next one.
+    reg [7:0] missing_mask = 8'd0;
+
+    sar_ctrl control (.clk, .rst_n, .rdy, .decision, .trk, .clkc, .swp, .swn, .code, .valid, .flag, .forced);
+    barmeta_model analog (.vinp, .vinn, .slope_p, .slope_n, .trk, .clkc, .swp, .swn, .rdy(model_rdy), .decision);
+
+    // DONE's delays, from the slow corner's SDF that the bench names
+    string sdf;
+    integer probe;
+    initial begin
+        if (!$value$plusargs("sdf=%s", sdf)) $fatal(1, "logic_tb: no +sdf=FILE for the DONE path");
+        probe = $fopen(sdf, "r");
+        if (probe == 0) $fatal(1, "logic_tb: SDF file %s can't be read", sdf);
+        $fclose(probe);
+        $sdf_annotate(sdf, control);
+    end
 
     always #(HALF) clk = ~clk;
 
@@ -74,11 +94,14 @@ module logic_tb;
     // frame monitors: sampling instant, clkc pulses, valid's edge, width and stable output
     realtime clk_rise = 0.0, trk_fall = 0.0, valid_rise = 0.0;
     bit interrupted = 1'b1, valid_interrupted = 1'b0;
-    int clkc_pulses = 0, valids = 0;
+    int clkc_pulses = 0, valids = 0, done_edges = 0;
 
     always @(posedge clk) clk_rise = $realtime;
-    always @(negedge clkc) decision_index++;
-    always @(posedge clkc) clkc_pulses++;
+    always @(posedge clkc) begin
+        clkc_pulses++;
+        decision_index++;
+        if (decision_index < 8 && missing_mask[7 - decision_index]) #1 disable analog.evaluate;
+    end
 
     always @(negedge rst_n) begin
         interrupted = 1'b1;
@@ -86,15 +109,45 @@ module logic_tb;
     end
 
     always @(negedge trk) begin
-        decision_index = 0;
+        decision_index = -1;
         if (rst_n === 1'b1) begin
             if (!interrupted) check(valids == 1, $sformatf("%0d valid pulses in a frame", valids));
             interrupted = 1'b0;
             trk_fall = $realtime;
             clkc_pulses = 0;
+            done_edges = 0;
             valids = 0;
         end
     end
+
+    // register edges
+    // DONE k of a frame must rise after clkc's fall in cycle 3 + k and before the next clock
+    // edge, so none falls in tracking or in the output cycle. Every line not decided yet must
+    // still be high at its edge, the MSB's until the first one.
+    logic done_before = 1'bx;
+    realtime clkc_fall = 0.0;
+    always @(negedge clkc) clkc_fall = $realtime;
+
+    always @(control.done) begin
+        realtime offset;
+        if (done_before === 1'b0 && control.done === 1'b1 && rst_n === 1'b1) begin
+            check(trk === 1'b0 && valid === 1'b0, "DONE while tracking or in the output cycle");
+            check($realtime - clkc_fall > 0.0 && $realtime - clkc_fall < HALF,
+                  $sformatf("DONE %0.1f ps after clkc's fall", $realtime - clkc_fall));
+            if (!interrupted) begin
+                offset = $realtime - trk_fall - (done_edges + 1) * PERIOD;
+                check(done_edges < 8 && offset > 0.0 && offset < HALF,
+                      $sformatf("DONE %0d of the frame %0.1f ps after its cycle's clkc fall", done_edges, offset));
+                for (int k = 0; k < 7 - done_edges; k++)
+                    check(swp[k] === 1'b1 && swn[k] === 1'b1, $sformatf("line %0d low before its own DONE", k));
+            end
+            done_edges++;
+        end
+        done_before = control.done;
+    end
+
+    always @(negedge swp[6] or negedge swn[6])
+        if (rst_n === 1'b1 && !interrupted && done_edges == 0) check(1'b0, "MSB line low before the first DONE");
 
     always @(posedge valid) begin
         valid_rise = $realtime;
@@ -105,6 +158,7 @@ module logic_tb;
             check($realtime - trk_fall > 8.5 * PERIOD - 1.0 && $realtime - trk_fall < 8.5 * PERIOD + 1.0,
                   $sformatf("valid %0.1f ps after the sampling instant", $realtime - trk_fall));
             check(clkc_pulses == 8, $sformatf("%0d clkc pulses in the frame", clkc_pulses));
+            check(done_edges == 8, $sformatf("%0d DONE edges in the frame", done_edges));
         end
     end
 
@@ -118,17 +172,22 @@ module logic_tb;
             check(1'b0, "output changed while valid");
 
     // one frame: applied in the output cycle, checked at the next output
-    task automatic convert(input int level, input bit [7:0] mask);
-        bit [7:0] expected;
-        expected = expected_code(level, mask);
+    // Decisions with rdy held low and those whose DL never comes both take the default bit.
+    task automatic convert(input int level, input bit [7:0] mask, input bit [7:0] missing = 8'd0);
+        bit [7:0] expected, unready;
+        unready = mask | missing;
+        expected = expected_code(level, unready);
         apply(level);
         force_mask = mask;
+        missing_mask = missing;
         @(posedge valid);
         #1;
-        check(code === expected, $sformatf("code %b for level %0d, mask %b, %b expected", code, level, mask, expected));
-        check(forced === mask, $sformatf("forced %b for mask %b", forced, mask));
-        check(flag === (mask != 8'd0), $sformatf("flag %b for mask %b", flag, mask));
+        check(code === expected, $sformatf("code %b for level %0d, mask %b, missing %b, %b expected",
+                                           code, level, mask, missing, expected));
+        check(forced === unready, $sformatf("forced %b for mask %b, missing %b", forced, mask, missing));
+        check(flag === (unready != 8'd0), $sformatf("flag %b for mask %b, missing %b", flag, mask, missing));
         force_mask = 8'd0;
+        missing_mask = 8'd0;
     endtask
 
     // after release: outputs known and holding until the next whole frame gives its code
@@ -167,6 +226,7 @@ module logic_tb;
         start = $realtime;
         #(phase * HALF + assert_offset) rst_n = 1'b0;
         force_mask = 8'd0;
+        missing_mask = 8'd0;
         #1 check(at_reset_values(phase % 2 == 1), $sformatf("reset values on assertion in half cycle %0d", phase));
 
         release_half = phase + 4;
@@ -211,12 +271,26 @@ module logic_tb;
             convert(37 * i + 5, 8'd0);
         end
 
+        // deadlines that never come, first and last decision among them, then a whole frame
+        // of them and one beside a held-low rdy
+        for (int n = 0; n < 8; n++)
+            foreach (forced_levels[i]) begin
+                convert(forced_levels[i], 8'd0, 8'h80 >> n);
+                convert(forced_levels[i], 8'd0);
+            end
+        convert(0, 8'd0, 8'hff);
+        convert(100, 8'h10, 8'h81);
+        convert(100, 8'd0);
+
         // reset at every half cycle of a frame, released at every half cycle
-        // Asserted 1.2 ns into a half cycle, reset meets a decision between DL and DONE, and at
-        // 3.9 ns it comes just before the next edge. Release is 0.1 ns after or before an edge.
+        // Asserted 1.2 ns into a half cycle, reset meets a decision between DL and DONE, at
+        // 0.4 ns into a low half it comes between clkc's fall and DONE, and at 3.9 ns just
+        // before the next edge. Release is 0.1 ns after or before an edge.
         for (int phase = 0; phase < 24; phase++) begin
             reset_trial(phase, 1200.0, (7 * phase + 5) % 24, 100.0, (37 * phase + 11) % 256, 8'd0);
             reset_trial(phase, 3900.0, (11 * phase + 3) % 24, HALF - 100.0, (53 * phase + 140) % 256, 8'hff);
+            if (phase % 2 == 1)
+                reset_trial(phase, 400.0, (5 * phase + 7) % 24, 100.0, (29 * phase + 60) % 256, 8'h42);
         end
 
         // a last frame after the trials

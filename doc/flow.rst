@@ -6,24 +6,24 @@ OpenROAD-flow-scripts flow for ihp-sg13g2. ``bash flow/flow.sh``, from the proje
 the flow in ``$SIGNOFF_DIR/orfs`` (``build/flow/orfs`` when it is not set) with one core, and
 then times the routed block in its own OpenROAD sessions, one Liberty corner at a time, with
 the SPEF that the flow extracted. The flow repairs the slow and fast corners together, and
-the tree is built for clk and done with at most 8 sinks a buffer, because Liberty limits the
+the tree is built for clk and DONE with at most 8 sinks a buffer, because Liberty limits the
 fanout to 8.
 
-Three clocks are constrained. clk runs at 120 MHz. done is the deadline chain's output, with a
-source latency after clk of 2.5 ns at the slow corner and 0.9 ns at the fast one. DL is a
-virtual clock 0.5 ns ahead of done, which launches rdy and decision from the detector's
-latch. DL leads done by 0.4 ns at worst, so the latch's data is taken as valid 0.1 ns after
-DL. It stays valid until clkc falls, 0.1 ns after the falling edge of clk at the earliest.
-Each decision is captured by the done edge of its own cycle, so the DL to done paths are
-checked on that edge for setup and hold alike.
+DONE is made inside the block. clkc, the clock gate's output, goes through an inverter
+(``done_invert``) and the kit's delay cell (``done_delay``) to the clock of the decision
+register, so DONE rises a fixed delay after clkc falls and only in decision cycles. Both cells
+are instances in the RTL with these names, so that the co-simulated benches can give them
+their Liberty delays from an SDF (``scripts/done_sdf.py``, built into
+``build/rtl/sar_ctrl_{slow,typ,fast}.sdf`` by ``make rtl``). ``flow/keep_done_path.tcl`` marks
+them dont_touch before floorplan, because the flow would otherwise remove the delay cell as a
+spare buffer.
 
-That leaves 0.4 ns for the input buffer, the bit select and the register's setup, which is
-too little at the slow corner (the best routed result was 0.20 ns short). The flow
-therefore places a delay cell (``sg13g2_dlygate4sd3_1``) between the done port and its tree.
-It adds 0.6 ns at the slow corner and 0.25 ns at the fast one. The other paths clocked by done
-have nanoseconds to spare, and the latch's data is held until 1.2 ns after the delayed edge.
-With the tree, done reaches its registers about 1.0 ns after the port at the slow corner, and
-the DAC lines (swp, swn) move that much later than in the RTL benches.
+Three clocks are constrained. clk runs at 120 MHz. done is generated from clk's falling edge
+on the delay cell's output, so with propagated clocks its latency holds the clock gate, the
+inverter, the delay cell and the tree after it. DL is a virtual clock on clk's rising edge
+that launches rdy and decision from the detector's capture. They are valid from the latest DL
+plus the capture's window and hold until the next clkc rise. The DL figures are those of the
+placement bench while the capture is rebuilt, and the constraints must follow its results.
 
 .. list-table:: Port constraints
    :header-rows: 1
@@ -34,11 +34,7 @@ the DAC lines (swp, swn) move that much later than in the RTL benches.
      - Driver or load
    * - rdy, decision
      - DL
-     - 0.1 max, 2.27 min (slow) or 3.87 min (fast)
-     - sg13g2_inv_1
-   * - done
-     - done
-     - source latency 2.5 (slow), 0.9 (fast)
+     - 2.05 max (slow), 1.35 (typical) or 1.00 (fast), 0 min
      - sg13g2_inv_1
    * - rst_n
      - clk
@@ -53,15 +49,22 @@ the DAC lines (swp, swn) move that much later than in the RTL benches.
      - none
      - 5 fF
 
-The detector and the deadline chain drive these ports with inverters smaller than
-``sg13g2_inv_1``, which is the nearest cell in the library. Reset is released while the
-clock gate holds clkc low, so the path from rst_n to the done registers is false. Every timing
-report carries a derate of 0.95 early and 1.05 late, and clk has an uncertainty of 0.1 ns for
-setup and 0.05 ns for hold.
+The maximum delay is the latest DL after clkc's rise (1.75, 1.05 and 0.70 ns) plus a capture
+window of 0.3 ns. DL is counted from clk's rise, so the clock gate's delay to clkc, about
+0.1 ns, is not in the setup margin. Reset is released, and tracking ends, on clock edges in
+cycles without a clkc pulse, so the path from rst_n to the DONE registers is false and the
+removal check from the clk registers to them is dropped. Their recovery is still timed.
+Every timing report carries a derate of 0.95 early and 1.05 late, and clk has an uncertainty of
+0.1 ns for setup and 0.05 ns for hold.
 
-The figures below come from the flow bench in the CI run of commit 4b0c1f3 (the same as
-earlier runs of ``bash flow/flow.sh`` by hand), with OpenROAD 26Q2 and Yosys 0.69. A run
-takes about 63 s of wall time and 64 s of CPU time on one core.
+The routed DONE reaches its registers 1.06 ns after clkc falls at the slow corner and 0.45 ns
+at the fast one. The tree under the delay cell has two levels (26 sinks), where the SDF counts
+one buffer, so the co-simulated DONE is about 0.2 ns early at the slow corner. The switch
+lines (swp, swn) follow DONE by the register's clock-to-output, and the tightest setup path is
+from those registers to the switch-line outputs.
+
+The figures below come from the flow bench (``signoff sim signoff/barmeta.toml flow``) on this
+version, with OpenROAD 26Q2 and Yosys 0.69. A run takes about 57 s of wall time on one core.
 
 .. list-table:: Flow figures
    :header-rows: 1
@@ -73,23 +76,24 @@ takes about 63 s of wall time and 64 s of CPU time on one core.
      - 0
      - detailed routing
    * - setup_slack_slow_ns
-     - 0.311
-     - rdy and decision to the done registers
+     - 0.814
+     - DONE registers to the switch-line outputs
    * - hold_slack_slow_ns
-     - 0.422
-     -
+     - 0.399
+     - clk registers that hold their value
    * - setup_slack_fast_ns
-     - 0.376
-     - rdy and decision to the done registers
+     - 1.968
+     - DONE registers to the switch-line outputs
    * - hold_slack_fast_ns
-     - 0.146
+     - 0.140
      - clk registers that hold their value
    * - logic_power_uw
-     - 461
-     - typical corner, done counted at 120 MHz
+     - 229
+     - typical corner, DONE counted at 120 MHz
    * - core_area_um2
-     - 10001
-     - core area; the cells take 4180 um2 (42 %)
+     - 10048
+     - core area; the cells take 4133 um2 (41 %)
 
-The power assumes a done edge in every cycle, whereas the converter has eight in twelve, and
-nearly all of it is the registers' clock power in the Liberty.
+rdy and decision reach the DONE registers with 2.20 ns to spare at the slow corner and
+3.22 ns at the fast one. The power assumes a DONE edge in every cycle, whereas the converter
+has eight in twelve, and most of it is the registers' clock power in the Liberty.

@@ -9,11 +9,12 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/sar_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export BARMETA_SDC = $(SDC_FILE)
 
-# synthesis for delay, for the short path from the detector's latch
+# synthesis for delay: the register clocked by DONE drives the switch lines late in the cycle
 export ABC_CLOCK_PERIOD_IN_PS = 400
 export MATCH_CELL_FOOTPRINT = 0
 
 # floorplan
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_done_path.tcl
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl

@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .checks import record
+from .liberty import group, interpolate, numbers
 from .tau import fit_tau
 
 YEAR = 365.25 * 24 * 3600
@@ -112,37 +113,12 @@ CONSTRAINT = re.compile(r"(rise|fall)_constraint\s*\([^)]*\)\s*\{\s*index_1\s*\(
                         r"index_2\s*\(\"([^\"]*)\"\);\s*values\s*\((.*?)\);", re.S)
 
 
-def _numbers(text):
-    return [float(value) for value in re.findall(r"[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?", text)]
-
-
-def _group(text, keyword, name):
-    """Body of the Liberty group `keyword (name) { ... }` within text."""
-    start = re.search(r"%s\s*\(\s*\"?%s\"?\s*\)\s*\{" % (keyword, re.escape(name)), text)
-    if not start:
-        raise ValueError(f"the Liberty has no {keyword} {name}")
-    depth = 0
-    for index in range(start.end() - 1, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[index], 0)
-        if depth == 0:
-            return text[start.end():index]
-    raise ValueError(f"{keyword} {name} is not closed")
-
-
-def _interpolate(first, second, values, x, y):
-    grid = np.array(values).reshape(len(first), len(second))
-    x = min(max(x, first[0]), first[-1])
-    y = min(max(y, second[0]), second[-1])
-    along = np.array([np.interp(y, second, row) for row in grid])
-    return float(np.interp(x, first, along))
-
-
 def register_window(liberty, cell, pin, data_slew_ns, clock_slew_ns):
     """(setup, hold) in ns of a flop's data pin against its clock from a Liberty file, each the
     larger of its rise and fall constraint at the given transitions (the tables' own
     thresholds), clamped to the tables' range."""
     text = Path(liberty).read_text()
-    body = _group(_group(text, "cell", cell), "pin", pin)
+    body = group(group(text, "cell", cell), "pin", pin)
     found = {}
     for block in re.split(r"\btiming\s*\(\s*\)\s*\{", body)[1:]:
         kind = re.search(r"timing_type\s*:\s*(\w+)", block)
@@ -150,7 +126,7 @@ def register_window(liberty, cell, pin, data_slew_ns, clock_slew_ns):
             continue
         values = []
         for _, first, second, table in CONSTRAINT.findall(block):
-            values.append(_interpolate(_numbers(first), _numbers(second), _numbers(table), data_slew_ns, clock_slew_ns))
+            values.append(interpolate(numbers(first), numbers(second), numbers(table), data_slew_ns, clock_slew_ns))
         if not values:
             raise ValueError(f"{kind.group(1)} of {cell}/{pin} has no constraint table")
         found[kind.group(1)] = max(values)

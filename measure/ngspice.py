@@ -42,5 +42,6 @@ def converter_folder(folder, root):
         if old not in fixture:
             raise ValueError(f"bench/converter.inc no longer names {old}, so the bench can't place its runs")
         fixture = fixture.replace(old, new)
+    fixture = fixture.replace("$ROOT", str(root))
     (folder / "converter.inc").write_text(fixture)
     return folder

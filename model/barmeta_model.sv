@@ -3,7 +3,8 @@
 // compares the top-plate difference with the trip point at that decision's common mode plus
 // seeded noise. Its decision time t0 + tau ln(V1/|r|) is captured by DL when it is no later
 // than that of the residue which just resolves by DL; otherwise rdy stays low and the bit is
-// unknown. Every parameter is read from a file written from block runs at the same corner.
+// unknown. The capture holds until the next clkc rise clears it. Every parameter is read from a
+// file written from block runs at the same corner.
 `timescale 1ps/1fs
 `default_nettype none
 
@@ -19,7 +20,6 @@ module barmeta_model #(
     input  wire       clkc,
     input  wire [6:0] swp,
     input  wire [6:0] swn,
-    output logic      done,
     output logic      rdy,
     output logic      decision
 );
@@ -32,7 +32,7 @@ module barmeta_model #(
     real sampler_gain, sampler_tau, sampler_kappa, sampler_offset, sample_cap;
     real step_p [7], step_n [7];
     real cm_point [POINTS], trip_point [POINTS], noise_point [POINTS];
-    real time_cm [2], t0 [2], tau [2], v1 [2], resolve [2], dl [2], done_delay [2];
+    real time_cm [2], t0 [2], tau [2], v1 [2], resolve [2], dl [2];
 
     int seed = SEED;
     string parameter_file;
@@ -75,12 +75,11 @@ module barmeta_model #(
             else if (name == "v1") v1[index] = value;
             else if (name == "resolve") resolve[index] = value;
             else if (name == "dl") dl[index] = value;
-            else if (name == "done_delay") done_delay[index] = value;
             else $fatal(1, "model: unknown parameter %s in %s", name, parameter_file);
         end
         $fclose(file);
-        if (total != 7 + 2 * 7 + 3 * POINTS + 7 * 2)
-            $fatal(1, "model: %0d parameters in %s, %0d expected", total, parameter_file, 7 + 14 + 3 * POINTS + 14);
+        if (total != 7 + 2 * 7 + 3 * POINTS + 6 * 2)
+            $fatal(1, "model: %0d parameters in %s, %0d expected", total, parameter_file, 7 + 14 + 3 * POINTS + 12);
     endtask
 
     // a bench may name another file and seed
@@ -141,13 +140,16 @@ module barmeta_model #(
     // comparator, deadline and detector, one decision per clkc pulse
     real top_p, top_n, common, residue, t_decision, t_deadline;
     initial begin
-        done = 1'b0;
         rdy = 1'b0;
         decision = 1'b0;
     end
 
-    real trip_now, noise_now, t0_now, tau_now, v1_now, resolve_now, done_now, t_latest;
+    // The deadline chain resets with clkc, so a DL that has not come by clkc's fall never comes
+    // and the capture stays clear until the next evaluation.
+    real trip_now, noise_now, t0_now, tau_now, v1_now, resolve_now, t_latest;
     always @(posedge clkc) begin
+        rdy = 1'b0;
+        decision = 1'b0;
         top_p = top_plate(held_p, 1'b0);
         top_n = top_plate(held_n, 1'b1);
         common = (top_p + top_n) / 2;
@@ -160,7 +162,6 @@ module barmeta_model #(
         v1_now = v1[1] + log_share * (v1[0] - v1[1]);
         resolve_now = resolve[1] + log_share * (resolve[0] - resolve[1]);
         t_deadline = dl[1] + log_share * (dl[0] - dl[1]);
-        done_now = done_delay[1] + log_share * (done_delay[0] - done_delay[1]);
 
         residue = top_p - top_n - trip_now + noise_now * gauss();
         if (residue == 0.0) t_decision = 1.0;
@@ -172,19 +173,10 @@ module barmeta_model #(
                 #(t_deadline * 1.0e12);
                 rdy = t_decision <= t_latest;
                 decision = rdy ? residue > 0.0 : 1'bx;
-                #(done_now * 1.0e12);
-                done = 1'b1;
             end
             @(negedge clkc) ;
         join_any
         disable evaluate;
-    end
-
-    // reset with clkc
-    always @(negedge clkc) begin
-        done = 1'b0;
-        rdy = 1'b0;
-        decision = 1'b0;
     end
 
 endmodule

@@ -79,9 +79,9 @@ def timing(folder, header, netlist):
 
 
 def deadline(folder, header):
-    """DL after CLKC, DONE after DL and the residue that just resolves by DL (the geometric mean
-    of both sides) at the first and the last decision's common mode, from the placement bench
-    run at those two common modes alone."""
+    """DL after CLKC and the residue that just resolves by DL (the geometric mean of both sides)
+    at the first and the last decision's common mode, from the placement bench run at those two
+    common modes alone."""
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), PLACEMENT_PARTS="msb lsb")
     done = subprocess.run([sys.executable, str(ROOT / "bench/placement.py")], cwd=ROOT, env=environment,
@@ -91,12 +91,11 @@ def deadline(folder, header):
     if done.returncode != 0:
         raise RuntimeError(f"the placement bench failed in {folder}; see placement.log")
     found = dict(ngspice.figures(done.stdout))
-    values = {"resolve": [], "dl": [], "done_delay": []}
+    values = {"resolve": [], "dl": []}
     for label in ("msb", "lsb"):
         try:
             values["resolve"].append(math.sqrt(found[f"residue_{label}_pos_mv"] * found[f"residue_{label}_neg_mv"]) * 1e-3)
             values["dl"].append(found[f"dl_{label}_ns"] * 1e-9)
-            values["done_delay"].append((found[f"done_{label}_ns"] - found[f"dl_{label}_ns"]) * 1e-9)
         except KeyError as missing:
             raise ValueError(f"{folder}: the placement bench printed no {missing}") from None
     return values
@@ -236,5 +235,5 @@ def read(path):
 
 # what the model reads; the rest of a parameter set is printed beside it
 SCALARS = ("vref", "kelvin", "sampler_gain", "sampler_tau", "sampler_kappa", "sampler_offset", "sample_cap")
-ARRAYS = ("step_p", "step_n", "cm", "trip", "noise", "time_cm", "t0", "tau", "v1", "resolve", "dl", "done_delay")
+ARRAYS = ("step_p", "step_n", "cm", "trip", "noise", "time_cm", "t0", "tau", "v1", "resolve", "dl")
 MODEL_NAMES = SCALARS + ARRAYS

@@ -10,7 +10,7 @@ module model_tb;
     localparam real TWO_PI = 6.283185307179586;
 
     reg clk = 1'b0, rst_n = 1'b0;
-    wire done, rdy, decision, trk, clkc, valid, flag;
+    wire rdy, decision, trk, clkc, valid, flag;
     wire [6:0] swp, swn;
     wire [7:0] code, forced;
     real vinp, vinn, slope_p, slope_n;
@@ -26,8 +26,8 @@ module model_tb;
         if (!$value$plusargs("common=%f", common)) common = 0.45;
     end
 
-    sar_ctrl control (.clk, .rst_n, .done, .rdy, .decision, .trk, .clkc, .swp, .swn, .code, .valid, .flag, .forced);
-    barmeta_model analog (.vinp, .vinn, .slope_p, .slope_n, .trk, .clkc, .swp, .swn, .done, .rdy, .decision);
+    sar_ctrl control (.clk, .rst_n, .rdy, .decision, .trk, .clkc, .swp, .swn, .code, .valid, .flag, .forced);
+    barmeta_model analog (.vinp, .vinn, .slope_p, .slope_n, .trk, .clkc, .swp, .swn, .rdy, .decision);
 
     always #(PERIOD / 2) clk = ~clk;
 

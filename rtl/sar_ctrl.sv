@@ -1,8 +1,9 @@
 // Conversion control of the barmeta SAR ADC.
-// A frame is 12 CLK cycles: tracking (ending on the falling edge of cycle 2), eight decisions
-// in cycles 3 to 10 and the output in cycle 11. Each decision is written on the rising edge
-// of DONE from the detector: the register takes rdy ? decision : DEFAULT_BIT, and forced
-// takes !rdy. The DAC lines follow the DONE-clocked register directly, and tracking clears it.
+// A frame is 12 CLK cycles: tracking until the falling edge of cycle 2, one decision in each of
+// cycles 3 to 10 on a CLKC pulse from the kit's clock gate, and the output in cycle 11.
+// DONE is made here from CLKC's falling edge through an inverter and the kit's delay cell, so it
+// has a rising edge in decision cycles only. On DONE the register takes rdy ? decision : DEFAULT_BIT
+// for the bit under the pointer, forced takes !rdy and the pointer moves on to the next bit.
 `timescale 1ps/1ps
 `default_nettype none
 
@@ -11,7 +12,6 @@ module sar_ctrl #(
 ) (
     input  wire       clk,
     input  wire       rst_n,
-    input  wire       done,
     input  wire       rdy,
     input  wire       decision,
     output wire       trk,
@@ -39,24 +39,27 @@ module sar_ctrl #(
         else        tracking <= (cycle == 4'(LAST_CYCLE)) || (cycle == 4'd0) || (cycle == 4'd1);
     assign trk = tracking;
 
-    // pointer to the decision under way, moved on the falling edge
-    reg [2:0] pointer;
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) pointer <= 3'd0;
-        else        pointer <= (cycle >= 4'd2 && cycle <= 4'd9) ? 3'(cycle - 4'd2) : 3'd0;
-
     // comparator clock, one pulse in each decision cycle
     wire gate_next = (cycle >= 4'd2) && (cycle <= 4'd9);
     sg13g2_lgcp_1 clock_gate (.GCLK(clkc), .CLK(clk), .GATE(gate_next));
 
-    // decision register on DONE, cleared while tracking and in reset
+    // DONE from the fall of clkc
+    // Kit cells with fixed names, so that the flow keeps them and an SDF can give them their
+    // delays. DONE idles high and rises only after a clkc pulse.
+    wire clkc_n, done;
+    sg13g2_inv_1 done_invert (.Y(clkc_n), .A(clkc));
+    sg13g2_dlygate4sd2_1 done_delay (.X(done), .A(clkc_n));
+
+    // decision register and pointer on DONE, cleared while tracking and in reset
     wire clear_n = rst_n & ~tracking;
     wire value = rdy ? decision : DEFAULT_BIT;
+    reg [2:0] pointer;
     reg [6:0] down_p, down_n;
     reg       lsb;
     reg [7:0] unready;
     always_ff @(posedge done or negedge clear_n)
         if (!clear_n) begin
+            pointer <= 3'd0;
             down_p  <= 7'd0;
             down_n  <= 7'd0;
             lsb     <= 1'b0;
@@ -69,6 +72,7 @@ module sar_ctrl #(
                 end
             if (pointer == 3'd7) lsb <= value;
             unready[7 - pointer] <= ~rdy;
+            pointer <= pointer + 3'd1;
         end
 
     // a decision of 1 means the p side was higher, so the p side drops its capacitor
