@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import ngspice
+from measure import ngspice, settle
 from measure.codes import LSB
 from measure.frames import read_log
 from measure.trip import zero_crossing
@@ -145,7 +145,8 @@ def search():
 
 
 def frame(name, vdiff):
-    saved = ["v(clkc)", "v(xcore.outp)", "v(xcore.outn)", "v(dl)", "v(rdy)", "v(done)", "v(valid)", *(f"v({line})" for line in LINES)]
+    saved = ["v(clkc)", "v(xcore.outp)", "v(xcore.outn)", "v(dl)", "v(rdy)", "v(valid)", "v(xcore.topp)", "v(xcore.topn)",
+             *(f"v({line})" for line in LINES)]
     folder = simulate(name, vdiff, FRAME_END, saved)
     frames, edges = read_log(folder / "frames.log")
     return frames, edges, read_table(folder / "waves.txt", saved)
@@ -157,27 +158,29 @@ def crossings(times, values, level):
     return times[index] + (level - values[index]) / (values[index + 1] - values[index]) * (times[index + 1] - times[index])
 
 
-def completed(table, frames):
-    """Decisions whose DAC lines reach 10% of a rail within 0.5 ns of DONE, none unknown; 0 without valid."""
+def completed(table, frames, settling):
+    """Decisions whose DAC lines are railed by the next CLKC less the DAC's settling time, none
+    unknown; 0 without valid."""
     times = table["time"]
     valid_rises = crossings(times, table["v(valid)"], vdd / 2)
     output_cycle = FIRST + 11 * PERIOD
     if not any(abs(rise - output_cycle) < PERIOD / 2 for rise in valid_rises) or len(frames) != 1:
         return 0
-    count = 0
-    for rise in crossings(times, table["v(done)"], vdd / 2):
-        decision = int(round((rise - MSB_CYCLE) / PERIOD - 0.25))
-        if not 0 <= decision <= 7:
-            continue
-        levels = {line: np.interp(rise + 0.5e-9, times, table[f"v({line})"]) for line in LINES}
-        railed = all(value < 0.1 * vdd or value > 0.9 * vdd for value in levels.values())
-        if decision < 7:
-            bit = 6 - decision
-            moved = sorted([levels[f"swp{bit}"] < 0.1 * vdd, levels[f"swn{bit}"] < 0.1 * vdd])
-            railed = railed and moved == [False, True]
-        count += railed
-    return count
+    try:
+        return settle.decisions_completed(table, vdd, MSB_CYCLE, settling)
+    except ValueError as error:
+        sys.exit(f"trip frame: {error}")
 
+
+# the DAC's own settling at this corner, from the dac_settle fixture
+try:
+    slowest = settle.worst(settle.from_environment(directory / "dac_settle")[0])
+except ngspice.SimulationError as error:
+    sys.exit(str(error))
+except (KeyError, OSError, ValueError) as error:
+    sys.exit(f"dac settling: {error}")
+dac_settling = max(slowest["top"], slowest["diff"])
+print(f"dac_settle_ns = {dac_settling * 1e9:.4f}")
 
 low, high = search()
 trip = (low + high) / 2
@@ -193,7 +196,7 @@ print(f"bracket_uv = {(high - low) * 1e6:.4f}")
 # the trip point itself, an analog figure that shows each mismatch sample's own offset
 print(f"trip_uv = {trip * 1e6:.2f}")
 print(f"flag_at_trip = {trip_frame.forced >> 7 & 1}")
-print(f"bits_in_frame = {completed(trip_waves, trip_frames)}")
+print(f"bits_in_frame = {completed(trip_waves, trip_frames, dac_settling)}")
 print(f"code_error_lsb = {min(abs(trip_frame.code - 127), abs(trip_frame.code - 128))}")
 # The +1 LSB input sits on the 128/129 transition, so its LSB decision is forced and the flag
 # pin is high in that frame (tt: code 129, forced 00000001). The row reads the MSB decision's
