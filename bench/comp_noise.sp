@@ -33,14 +33,12 @@ lhold_p prep_n 0 1e9
 lhold_n pren_n 0 1e9
 
 * the comparator's own loads: deadline and detector, which drive the logic pins
-xdl_t prep_t pren_t clkc_t dl_t done_t vdd 0 deadline
+xdl_t prep_t pren_t clkc_t dl_t vdd 0 deadline
 xdet_t outp_t outn_t dl_t clkc_t rdy_t bit_t vdd 0 detector
-xdl_n prep_n pren_n clkc_n dl_n done_n vdd 0 deadline
+xdl_n prep_n pren_n clkc_n dl_n vdd 0 deadline
 xdet_n outp_n outn_n dl_n clkc_n rdy_n bit_n vdd 0 detector
-cw_done_t done_t 0 5f
 cw_rdy_t rdy_t 0 3f
 cw_bit_t bit_t 0 3f
-cw_done_n done_n 0 5f
 cw_rdy_n rdy_n 0 3f
 cw_bit_n bit_n 0 3f
 

@@ -15,19 +15,29 @@ cw_rst rst_n 0 10f
 
 * converter
 xcore vinp vinn trk clkc swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0
-+ dl done rdy bit vref vdda 0 barmeta_core
-cw_done done 0 5f
++ dl rdy bit vref vdda 0 barmeta_core
 cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 
 * conversion control
-aadc [clk rst_n done rdy bit] [dclk drst ddone drdy dbit] to_logic
+aadc [clk rst_n rdy bit] [dclk drst drdy dbit] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-actrl [dclk drst ddone drdy dbit]
+actrl [dclk drst drdy dbit]
 + [dtrk dclkc dswp6 dswp5 dswp4 dswp3 dswp2 dswp1 dswp0 dswn6 dswn5 dswn4 dswn3 dswn2 dswn1 dswn0
 + dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dflag
 + dforced7 dforced6 dforced5 dforced4 dforced3 dforced2 dforced1 dforced0] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp"] delay=150p
+
+* DONE's delays from the Liberty corner that matches the supply
+* These are .cmodel lines, which numparam leaves as written. In a .model line it takes the '='
+* of the plusarg for an expression and the deck stops.
+.if (vdd < 1.14)
+.cmodel control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp" "+sdf=$ROOT/build/rtl/sar_ctrl_slow.sdf"] delay=150p
+.elseif (vdd < 1.26)
+.cmodel control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp" "+sdf=$ROOT/build/rtl/sar_ctrl_typ.sdf"] delay=150p
+.else
+.cmodel control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp" "+sdf=$ROOT/build/rtl/sar_ctrl_fast.sdf"] delay=150p
+.endif
+
 adac [dtrk dclkc dswp6 dswp5 dswp4 dswp3 dswp2 dswp1 dswp0 dswn6 dswn5 dswn4 dswn3 dswn2 dswn1 dswn0 dvalid]
 + [trk clkc swp6 swp5 swp4 swp3 swp2 swp1 swp0 swn6 swn5 swn4 swn3 swn2 swn1 swn0 valid] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=60p t_fall=60p

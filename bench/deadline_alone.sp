@@ -23,16 +23,15 @@ rpren pren_s pren 5k
 cprep prep 0 10f
 cpren pren 0 10f
 
-xdeadline prep pren clkc dl done vdd 0 deadline
+xdeadline prep pren clkc dl vdd 0 deadline
 
 * detector input (as measured) and a standard-cell input
 cdl dl 0 2.9f
-cdone done 0 3f
 
 .control
 set num_threads=1
 set noaskquit
-save v(clkc) v(prep) v(pren) v(dl) v(done)
+save v(clkc) v(prep) v(pren) v(dl)
 tran 5p 25.4n 0 20p
 
 * A failed meas keeps the value that its vector had, so every vector starts at
@@ -47,6 +46,9 @@ end
 let half = vsup/2
 let low = 0.1*vsup
 
+* the higher preamp output, which starts the chain
+let upper = (v(prep) gt v(pren))*v(prep) + (v(prep) le v(pren))*v(pren)
+
 let wrong = 0
 let reset = 0
 let cycle = 1
@@ -55,26 +57,20 @@ while cycle le 3
   let t_fall = missing
   let t_dl = missing
   let t_dl_fall = missing
-  let t_done = missing
-  let t_done_fall = missing
   meas tran t_rise when v(clkc)=$&half rise=$&cycle
   meas tran t_fall when v(clkc)=$&half fall=$&cycle
   meas tran t_dl when v(dl)=$&half rise=$&cycle
   meas tran t_dl_fall when v(dl)=$&half fall=$&cycle
-  meas tran t_done when v(done)=$&half rise=$&cycle
-  meas tran t_done_fall when v(done)=$&half fall=$&cycle
   if t_rise lt -1 or t_fall lt -1
     echo "error: CLKC edges of cycle $&cycle not found"
     let wrong = wrong + 4
   else
-    * DL and DONE low before CLKC rises
+    * DL low before CLKC rises
     let t_check = t_rise - 0.1n
     let dl_at = missing
-    let done_at = missing
     meas tran dl_at find v(dl) at=$&t_check
-    meas tran done_at find v(done) at=$&t_check
-    if dl_at gt low or dl_at lt -1 or done_at gt low or done_at lt -1
-      echo "wrong: cycle $&cycle dl = $&dl_at, done = $&done_at before CLKC"
+    if dl_at gt low or dl_at lt -1
+      echo "wrong: cycle $&cycle dl = $&dl_at before CLKC"
       let wrong = wrong + 1
     end
 
@@ -85,54 +81,42 @@ while cycle le 3
       let wrong = wrong + 1
     end
 
-    let done_delay = t_done - t_dl
-    if t_dl lt -1 or t_done lt -1 or done_delay lt 0.2n or done_delay gt 0.8n or t_done_fall lt t_fall
-      echo "wrong: cycle $&cycle done rises at $&t_done s and falls at $&t_done_fall s"
+    * DL 150 to 750 ps after the higher preamp output reaches 0.3 V: the start gate and one chain
+    * stage, the detector's window stages adding the rest of the latch-like delay
+    let t_start = missing
+    let prep_from = t_rise
+    meas tran t_start when upper=0.3 rise=1 from=$&prep_from
+    let start_delay = t_dl - t_start
+    if t_start lt t_rise or t_dl lt -1 or start_delay lt 150p or start_delay gt 750p
+      echo "wrong: cycle $&cycle DL $&start_delay s after a preamp output reached 0.3 V"
       let wrong = wrong + 1
     end
 
-    * both reset 2 ns after CLKC falls, half-way to the next evaluation
+    * reset 2 ns after CLKC falls, half-way to the next evaluation
     let t_check = t_fall + 2n
     let dl_at = missing
-    let done_at = missing
     meas tran dl_at find v(dl) at=$&t_check
-    meas tran done_at find v(done) at=$&t_check
-    if dl_at gt low or dl_at lt -1 or done_at gt low or done_at lt -1
-      echo "wrong: cycle $&cycle dl = $&dl_at, done = $&done_at at $&t_check s"
+    if dl_at gt low or dl_at lt -1
+      echo "wrong: cycle $&cycle dl = $&dl_at at $&t_check s"
       let wrong = wrong + 1
     end
 
-    * reset time: CLKC falling to the later of DL and DONE below 0.1*vdd
+    * reset time: CLKC falling to DL below 0.1*vdd
     let t_dl_low = missing
-    let t_done_low = missing
     meas tran t_dl_low when v(dl)=$&low fall=$&cycle
-    meas tran t_done_low when v(done)=$&low fall=$&cycle
-    if t_dl_low lt -1 or t_done_low lt -1
-      echo "wrong: cycle $&cycle dl or done never falls below 0.1*vdd"
+    if t_dl_low lt -1
+      echo "wrong: cycle $&cycle dl never falls below 0.1*vdd"
       let wrong = wrong + 1
     else
-      let t_low = t_done_low
-      if t_dl_low gt t_low
-        let t_low = t_dl_low
-      end
-      let figure = (t_low - t_fall)*1e12
+      let figure = (t_dl_low - t_fall)*1e12
       if figure gt reset
         let reset = figure
       end
     end
 
     if cycle eq 1
-      let t_prep = missing
-      meas tran t_prep when v(prep)=0.3 rise=1
-      if t_prep lt -1 or t_dl lt -1 or t_done lt -1
-        echo "error: no prep, DL or DONE edge in the balanced cycle"
-        let wrong = wrong + 1
-      else
-        let figure = (t_dl - t_prep)*1e12
-        echo "dl_after_prep_ps = $&figure"
-        let figure = (t_done - t_dl)*1e12
-        echo "done_after_dl_ps = $&figure"
-      end
+      let figure = start_delay*1e12
+      echo "dl_after_prep_ps = $&figure"
     end
   end
   let cycle = cycle + 1
@@ -140,11 +124,9 @@ end
 
 * nothing after the last reset
 let dl_at = missing
-let done_at = missing
 meas tran dl_at find v(dl) at=25.3n
-meas tran done_at find v(done) at=25.3n
-if dl_at gt low or dl_at lt -1 or done_at gt low or done_at lt -1
-  echo "wrong: dl = $&dl_at, done = $&done_at at the end"
+if dl_at gt low or dl_at lt -1
+  echo "wrong: dl = $&dl_at at the end"
   let wrong = wrong + 1
 end
 

@@ -1,31 +1,33 @@
 barmeta detector alone, four capture cycles
 * run by `signoff sim signoff/detector.toml detector_alone --corner tt`
 
-* supply ramp and four CLKC cycles of 8 ns, with DL rising 2 ns after CLKC
+* supply ramp, then four cycles of 8.33 ns: CLKC high for 3.75 ns (the shortest high phase),
+* DL 1.5 ns after CLKC rises and 0.2 ns after it falls, as the deadline gives them
 vdd vdd 0 pwl(0 0 0.1n 0 1.1n {vdd})
 
 vclkc clkc_s 0 pwl(0 0
-+ 4n 0 4.08n {vdd} 8n {vdd} 8.08n 0
-+ 12n 0 12.08n {vdd} 16n {vdd} 16.08n 0
-+ 20n 0 20.08n {vdd} 24n {vdd} 24.08n 0
-+ 28n 0 28.08n {vdd} 32n {vdd} 32.08n 0)
++ 2n 0 2.08n {vdd} 5.75n {vdd} 5.83n 0
++ 10.33n 0 10.41n {vdd} 14.08n {vdd} 14.16n 0
++ 18.66n 0 18.74n {vdd} 22.41n {vdd} 22.49n 0
++ 26.99n 0 27.07n {vdd} 30.74n {vdd} 30.82n 0
++ 35.32n 0 35.4n {vdd})
 vdl dl_s 0 pwl(0 0
-+ 6n 0 6.08n {vdd} 8.2n {vdd} 8.28n 0
-+ 14n 0 14.08n {vdd} 16.2n {vdd} 16.28n 0
-+ 22n 0 22.08n {vdd} 24.2n {vdd} 24.28n 0
-+ 30n 0 30.08n {vdd} 32.2n {vdd} 32.28n 0)
++ 3.5n 0 3.56n {vdd} 5.95n {vdd} 6.01n 0
++ 11.83n 0 11.89n {vdd} 14.28n {vdd} 14.34n 0
++ 20.16n 0 20.22n {vdd} 22.61n {vdd} 22.67n 0
++ 28.49n 0 28.55n {vdd} 30.94n {vdd} 31n 0)
 
-* latch outputs, low in reset
+* latch outputs, low in reset from 0.1 ns after CLKC falls
 * 1: outp high 1.2 ns before DL
 * 2: outn high 1.2 ns before DL
-* 3: both at vdd/2 when DL rises, resolving to outp high 0.15 ns after it
+* 3: both at vdd/2 when DL rises, resolving to outp high 0.6 ns after it, past the window
 * 4: both low
 voutp outp_s 0 pwl(0 0
-+ 4.8n 0 4.88n {vdd} 8.1n {vdd} 8.18n 0
-+ 20.8n 0 20.88n {vdd/2} 22.15n {vdd/2} 22.23n {vdd} 24.1n {vdd} 24.18n 0)
++ 2.3n 0 2.38n {vdd} 5.85n {vdd} 5.93n 0
++ 18.96n 0 19.04n {vdd/2} 20.76n {vdd/2} 20.84n {vdd} 22.51n {vdd} 22.59n 0)
 voutn outn_s 0 pwl(0 0
-+ 12.8n 0 12.88n {vdd} 16.1n {vdd} 16.18n 0
-+ 20.8n 0 20.88n {vdd/2} 22.15n {vdd/2} 22.23n 0)
++ 10.63n 0 10.71n {vdd} 14.18n {vdd} 14.26n 0
++ 18.96n 0 19.04n {vdd/2} 20.76n {vdd/2} 20.84n 0)
 
 rclkc clkc_s clkc 50
 rdl dl_s dl 50
@@ -42,13 +44,13 @@ cbit bit 0 3f
 set num_threads=1
 set noaskquit
 save v(vdd) v(clkc) v(dl) v(rdy) v(bit)
-tran 5p 36n 0 20p
+tran 5p 37n 0 20p
 
 * A failed meas keeps the value that its vector had, so every vector starts at
 * -9 and anything below -1 afterwards is a missing event.
 let missing = -9
 let vsup = missing
-meas tran vsup find v(vdd) at=3.5n
+meas tran vsup find v(vdd) at=1.9n
 if vsup lt 0.5
   echo "error: no supply"
   quit 1
@@ -57,51 +59,44 @@ let half = vsup/2
 let high = 0.8*vsup
 let low = 0.2*vsup
 
-* levels expected while DL is high
+* levels captured in each cycle
 compose expect_rdy values 1 1 0 0
 compose expect_bit values 1 0 0 0
 
-* out of the supply ramp with CLKC low
+* Each cycle is checked 10 ps before DL (cleared by the clear since CLKC rose), then held:
+* 1.5 ns after DL, just after CLKC falls, just after DL falls, 1.4 ns after CLKC falls (the
+* register's clock, DONE, comes 0.5 to 1.1 ns after it) and 10 ps before CLKC rises again.
 let wrong = 0
-let rdy_start = missing
-let bit_start = missing
-meas tran rdy_start find v(rdy) at=3.9n
-meas tran bit_start find v(bit) at=3.9n
-if rdy_start gt low or rdy_start lt -1
-  echo "wrong: rdy = $&rdy_start before the first cycle"
-  let wrong = wrong + 1
-end
-if bit_start gt low or bit_start lt -1
-  echo "wrong: bit = $&bit_start before the first cycle"
-  let wrong = wrong + 1
-end
-
-* each cycle is checked at DL + 0.4 ns, just before CLKC falls (the capture
-* holds while DL is high) and halfway through the reset that follows
-let t_points = vector(3)
-let want_rdy = vector(3)
-let want_bit = vector(3)
+let t_points = vector(6)
+let want_rdy = vector(6)
+let want_bit = vector(6)
 let cycle = 1
 while cycle le 4
   let t_dl = missing
   let t_fall = missing
+  let t_dl_fall = missing
+  let t_next = missing
+  let rising = cycle + 1
   meas tran t_dl when v(dl)=$&half rise=$&cycle
   meas tran t_fall when v(clkc)=$&half fall=$&cycle
-  if t_dl lt -1 or t_fall lt -1
+  meas tran t_dl_fall when v(dl)=$&half fall=$&cycle
+  meas tran t_next when v(clkc)=$&half rise=$&rising
+  if t_dl lt -1 or t_fall lt -1 or t_dl_fall lt -1 or t_next lt -1
     echo "error: DL or CLKC edge of cycle $&cycle not found"
-    let wrong = wrong + 6
+    let wrong = wrong + 12
   else
-    let t_points[0] = t_dl + 0.4n
-    let t_points[1] = t_fall - 0.1n
-    let t_points[2] = t_fall + 2n
-    let want_rdy[0] = expect_rdy[cycle - 1]
-    let want_rdy[1] = expect_rdy[cycle - 1]
-    let want_rdy[2] = 0
-    let want_bit[0] = expect_bit[cycle - 1]
-    let want_bit[1] = expect_bit[cycle - 1]
-    let want_bit[2] = 0
+    let t_points[0] = t_dl - 10p
+    let t_points[1] = t_dl + 1.5n
+    let t_points[2] = t_fall + 10p
+    let t_points[3] = t_dl_fall + 10p
+    let t_points[4] = t_fall + 1.4n
+    let t_points[5] = t_next - 10p
+    let want_rdy = expect_rdy[cycle - 1] + 0*want_rdy
+    let want_bit = expect_bit[cycle - 1] + 0*want_bit
+    let want_rdy[0] = 0
+    let want_bit[0] = 0
     let point = 0
-    while point lt 3
+    while point lt 6
       let t_check = t_points[point]
       let rdy_at = missing
       let bit_at = missing
@@ -124,18 +119,33 @@ while cycle le 4
   let cycle = cycle + 1
 end
 
-* rdy rises while DL is still low (the capture is open until DL rises), so in
-* the first cycle this delay is negative
+* the last capture cleared by the next CLKC alone, with no DL after it
+let rdy_end = missing
+let bit_end = missing
+meas tran rdy_end find v(rdy) at=36.9n
+meas tran bit_end find v(bit) at=36.9n
+if rdy_end gt low or rdy_end lt -1 or bit_end gt low or bit_end lt -1
+  echo "wrong: rdy = $&rdy_end, bit = $&bit_end after the last clear"
+  let wrong = wrong + 1
+end
+
+* rdy after DL, and the clear: CLKC's rise to rdy's fall, in the first and second cycles
 let t_dl = missing
 let t_rdy = missing
+let t_clk = missing
+let t_clear = missing
 meas tran t_dl when v(dl)=$&half rise=1
-meas tran t_rdy when v(rdy)=$&half rise=1 td=4n
-if t_dl lt -1 or t_rdy lt -1
-  echo "error: no rdy edge in the first cycle"
+meas tran t_rdy when v(rdy)=$&half rise=1 td=3n
+meas tran t_clk when v(clkc)=$&half rise=2
+meas tran t_clear when v(rdy)=$&half fall=1 td=10n
+if t_dl lt -1 or t_rdy lt -1 or t_clk lt -1 or t_clear lt -1
+  echo "error: no rdy edge in the first two cycles"
   let wrong = wrong + 1
 else
   let capture_delay = (t_rdy - t_dl)*1e12
+  let clear_delay = (t_clear - t_clk)*1e12
   echo "capture_delay_ps = $&capture_delay"
+  echo "clear_delay_ps = $&clear_delay"
 end
 echo "wrong_captures = $&wrong"
 .endc

@@ -13,46 +13,64 @@ vtop_n top_n 0 pwl(0 0 2n {vcm-vd/2})
 rtop_p top_p inp 50
 rtop_n top_n inn 50
 
-* clkc at vdd/2 until 5 ns, low, then high from 10 ns for 4.07 ns
-vclk clock 0 pwl(0 0 2n {vdd/2} 5n {vdd/2} 5.1n 0 10n 0 10.1n {vdd} 14.17n {vdd} 14.27n 0)
+* clkc at vdd/2 until 5 ns, low, then high from 10 ns for 3.65 ns, the shortest high phase
+vclk clock 0 pwl(0 0 2n {vdd/2} 5n {vdd/2} 5.1n 0 10n 0 10.1n {vdd} 13.75n {vdd} 13.85n 0)
 rclk clock clkc 50
 
 xcomparator inp inn clkc outp outn prep pren vdd 0 comparator
-xdeadline prep pren clkc dl done vdd 0 deadline
+xdeadline prep pren clkc dl vdd 0 deadline
 xdetector outp outn dl clkc rdy bit vdd 0 detector
-cw_done done 0 3f
 cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 
 .control
 set num_threads=1
-save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd)
-tran 5p 18n
+save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(rdy) v(bit) i(vdd)
+tran 5p 16n
 
 * supply current while clkc sits at mid-rail, after the ramp
 meas tran i_midrail avg i(vdd) from=3n to=5n
 let midrail_current_ua = -i_midrail*1e6
 print midrail_current_ua
 
-* every output low once clkc has fallen, before the next evaluation
+* the comparator and DL low once clkc has fallen, before the next evaluation
 let vsup = v(vdd)[length(v(vdd)) - 1]
 let low = 0.1*vsup
+let half = vsup/2
 let wrong = 0
-foreach node outp outn dl done rdy bit
+foreach node outp outn dl
   meas tran level max v($node) from=8n to=9.9n
   if level > low
     let wrong = wrong + 1
   end
 end
 
-* then a normal decision of +5 mV, captured as ready with the right bit
-let half = vsup/2
-meas tran tdone when v(done)=half rise=1 from=10n
+* The detector holds what it has until the next evaluation clears it, so rdy and bit must be
+* low by DL, whatever the mid-rail clock left in it.
+* A failed meas keeps the value its vector had, so each starts at -9.
+let tdl = -9
+let tfall = -9
+let rdy_cleared = -9
+let bit_cleared = -9
+let rdy_done = -9
+let bit_done = -9
+meas tran tdl when v(dl)=half rise=1 from=10n
+let tcleared = tdl - 10p
+meas tran rdy_cleared find v(rdy) at=tcleared
+meas tran bit_cleared find v(bit) at=tcleared
+if tdl < 10n | rdy_cleared > low | bit_cleared > low | rdy_cleared < -1 | bit_cleared < -1
+  let wrong = wrong + 1
+end
+
+* then a normal decision of +5 mV, ready with the right bit at DONE, the logic's delay after
+* clkc's fall at the slow corner
+meas tran tfall when v(clkc)=half fall=1 from=10n
+let tdone = tfall + 1.06n
 meas tran rdy_done find v(rdy) at=tdone
 meas tran bit_done find v(bit) at=tdone
-meas tran outp_end find v(outp) at=14n
-meas tran outn_end find v(outn) at=14n
-if tdone < 10n | rdy_done < half | bit_done < half | outp_end < 0.9*vsup | outn_end > low
+meas tran outp_end find v(outp) at=13.7n
+meas tran outn_end find v(outn) at=13.7n
+if tfall < 10n | rdy_done < half | bit_done < half | outp_end < 0.9*vsup | outn_end > low
   let wrong = wrong + 1
 end
 let midrail_wrong = wrong

@@ -18,9 +18,8 @@ rclk clk clkc 50
 xcomp inp inn clkc outp outn prep pren vdd 0 comparator
 
 * the comparator's own loads: deadline and detector, which drive the logic pins
-xdl prep pren clkc dl done vdd 0 deadline
+xdl prep pren clkc dl vdd 0 deadline
 xdet outp outn dl clkc rdy bit vdd 0 detector
-cw_done done 0 5f
 cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 

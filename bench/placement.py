@@ -3,8 +3,10 @@
 At the first, fourth and last decision's common mode (0.45 V, 55 mV and 2.3 mV) the trip
 point is interpolated from the latch's early difference in two runs and confirmed by two runs
 on either side of it, then, on each side of it, the smallest residue whose decision is
-captured as ready at DONE. Four whole cycles give DL and DONE delays, the
-captured levels and the reset levels at 1 LSB and at full scale of either sign.
+captured as ready at DONE. DONE is CLKC's fall at the shortest duty cycle the clock may have,
+plus the logic's delay from the kit's Liberty at the matching corner. Four runs of two cycles
+give DL's delay, the levels captured at DONE and held through the register's hold, and rdy
+and bit cleared by the next DL, at 1 LSB and at full scale of either sign.
 """
 
 import concurrent.futures
@@ -17,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import liberty
 from measure.codes import LSB
 from measure.search import first_passing
 from measure.trip import zero_crossing
@@ -25,11 +28,15 @@ from measure.wrdata import read_table
 directory = Path(os.environ["SIGNOFF_DIR"])
 vdd = float(os.environ["SIGNOFF_VDD"])
 half = vdd / 2
+done_delay = liberty.done_delay(os.environ["SIGNOFF_PROCESS"])[0] * 1e-9
 
 COMMON_MODES = {"msb": 0.45, "mid": 55e-3, "lsb": 2.3e-3}
 CASES = ("msb", "lsb", "full_pos", "full_neg")
 CLOCK = 0.5e-9
-SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input and raises DONE by 3 ns
+PERIOD = 100e-9 / 12
+DUTY = 0.45                          # the shortest high phase the clock may have, the earliest DONE
+HOLD = 0.1e-9                        # rdy and bit held this long after DONE, past the flop's hold
+SIGN_AT = 3.4e-9                     # ss_cold decides a 20 uV input by 3 ns
 TRIP_STEP = 10e-12                    # 5 ps gave the same trip points within 16 uV
 SEARCH_STEP = 4e-12                  # 2 ps and 3 ps gave the same residues to 2%, 5 ps moved them by 5%
 TRIP_TOLERANCE = 16e-6               # 8 uV gave the same residues within 8 uV
@@ -60,19 +67,20 @@ vtop_p top_p 0 {positive!r}
 vtop_n top_n 0 {negative!r}
 rinp top_p inp 50
 rinn top_n inn 50
-vclk clock 0 pulse(0 {{vdd}} {clock!r} 100p 100p 4.07n 8.33n)
+vclk clock 0 pulse(0 {{vdd}} {clock!r} 100p 100p {high!r} {period!r})
 rclk clock clkc 50
 xcomparator inp inn clkc outp outn prep pren vdd 0 comparator
-xdeadline prep pren clkc dl done vdd_deadline 0 deadline
+xdeadline prep pren clkc dl vdd_deadline 0 deadline
 xdetector outp outn dl clkc rdy bit vdd_detector 0 detector
 * next stage: a standard-cell input and its wire on each logic output (estimate)
-cw_done done 0 3f
 cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 """
 
-# Each search run stops once the latch has decided (SIGN) or DONE has risen (CAPTURE), which
-# halves its cost at tt; a latch still undecided at SIGN_AT gives its sign there.
+# Each search run stops once the latch has decided (SIGN) or rdy has settled high (CAPTURE),
+# which halves its cost at tt; a latch still undecided at SIGN_AT gives its sign there. A
+# capture that is held, once settled, cannot fall again before the clear, so a run that
+# raised rdy needs not reach DONE, and one that did not runs until DONE.
 SIGN = """\
 stop when v(outp) > {high!r}
 stop when v(outn) > {high!r}
@@ -90,11 +98,10 @@ wrdata latch.txt v(xcomparator.la) v(xcomparator.lb)
 """
 
 CAPTURE = """\
-stop when v(done) > {high!r}
-tran {step} {stop!r}
-meas tran tdone when v(done)={half!r} rise=1
-meas tran rdy_done find v(rdy) at=tdone
-meas tran bit_done find v(bit) at=tdone
+stop when v(rdy) > {settled!r} when v(dl) > {half!r}
+tran {step} {done!r}
+let rdy_done = v(rdy)[length(v(rdy)) - 1]
+let bit_done = v(bit)[length(v(bit)) - 1]
 echo "rdy_done = $&rdy_done"
 echo "bit_done = $&bit_done"
 set wr_singlescale
@@ -102,30 +109,43 @@ set wr_vecnames
 wrdata capture.txt v(outp) v(outn) v(dl)
 """
 
-# 5 ps steps gave DL and DONE within 1 ps of 2 ps steps, and the same power within 0.1%
+# Two cycles of the same input: the first decision captured, held through DONE and the
+# register's hold and cleared by the second DL, with each supply's charge over one period
+# between CLKC's falls, which holds one of every event. 5 ps steps gave DL within 1 ps of
+# 2 ps steps, and the same power within 0.1%.
 CYCLE = """\
-tran 5p 9.4n
+tran 5p {end!r}
 meas tran tclk when v(clkc)={half!r} rise=1
 meas tran tdl when v(dl)={half!r} rise=1
-meas tran tdone when v(done)={half!r} rise=1
+meas tran tfall when v(clkc)={half!r} fall=1
+meas tran tfall2 when v(clkc)={half!r} fall=2
+meas tran tclk2 when v(clkc)={half!r} rise=2
+meas tran tdl2 when v(dl)={half!r} rise=2
+let tdone = tfall + {done_delay!r}
+let tkept = tdone + {hold!r}
 meas tran rdy_done find v(rdy) at=tdone
 meas tran bit_done find v(bit) at=tdone
-meas tran rdy_reset max v(rdy) from=8n to=9.2n
-meas tran bit_reset max v(bit) from=8n to=9.2n
-meas tran dl_reset max v(dl) from=8n to=9.2n
-meas tran done_reset max v(done) from=8n to=9.2n
-meas tran i_deadline avg i(vdd_deadline) from={clock!r} to={end!r}
-meas tran i_detector avg i(vdd_detector) from={clock!r} to={end!r}
+meas tran rdy_low min v(rdy) from=tdone to=tkept
+meas tran rdy_high max v(rdy) from=tdone to=tkept
+meas tran bit_low min v(bit) from=tdone to=tkept
+meas tran bit_high max v(bit) from=tdone to=tkept
+let tcleared = tdl2 - 10p
+meas tran rdy_cleared find v(rdy) at=tcleared
+meas tran bit_cleared find v(bit) at=tcleared
+meas tran dl_reset max v(dl) from=tfall+2n to=tclk2
+meas tran i_deadline avg i(vdd_deadline) from=tfall to=tfall2
+meas tran i_detector avg i(vdd_detector) from=tfall to=tfall2
 let dl_ns = (tdl - tclk)*1e9
-let done_ns = (tdone - tclk)*1e9
 echo "dl_ns = $&dl_ns"
-echo "done_ns = $&done_ns"
 echo "rdy_done = $&rdy_done"
 echo "bit_done = $&bit_done"
-echo "rdy_reset = $&rdy_reset"
-echo "bit_reset = $&bit_reset"
+echo "rdy_low = $&rdy_low"
+echo "rdy_high = $&rdy_high"
+echo "bit_low = $&bit_low"
+echo "bit_high = $&bit_high"
+echo "rdy_cleared = $&rdy_cleared"
+echo "bit_cleared = $&bit_cleared"
 echo "dl_reset = $&dl_reset"
-echo "done_reset = $&done_reset"
 echo "i_deadline = $&i_deadline"
 echo "i_detector = $&i_detector"
 """
@@ -138,10 +158,11 @@ def simulate(name, common_mode, difference, control):
         f"* placement run {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        FIXTURE.format(positive=common_mode + difference / 2, negative=common_mode - difference / 2, clock=CLOCK),
+        FIXTURE.format(positive=common_mode + difference / 2, negative=common_mode - difference / 2, clock=CLOCK,
+                       high=DUTY * PERIOD - 100e-12, period=PERIOD),
         ".control",
         "set num_threads=1",
-        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(done) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)"
+        "save v(vdd) v(clkc) v(outp) v(outn) v(dl) v(rdy) v(bit) i(vdd_deadline) i(vdd_detector)"
         + (" v(xcomparator.la) v(xcomparator.lb)" if "latch.txt" in control else ""),
         control,
         ".endc",
@@ -164,11 +185,12 @@ def simulate(name, common_mode, difference, control):
 
 def point(name, common_mode, difference, step, needed, template=None):
     template = template or (SIGN if needed == ["sign"] else CAPTURE)
-    control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT, half=half, high=0.8 * vdd)
+    control = template.format(step=f"{step * 1e12:g}p", stop=SIGN_AT, half=half, high=0.8 * vdd,
+                              settled=0.9 * vdd, done=CLOCK + DUTY * PERIOD + done_delay)
     figures = simulate(name, common_mode, difference, control)
     missing = [key for key in needed if key not in figures]
     if missing:
-        sys.exit(f"run {name} measured no {', '.join(missing)}: DONE did not rise, or the latch gave no level")
+        sys.exit(f"run {name} measured no {', '.join(missing)}: the latch gave no level")
     return figures
 
 
@@ -310,10 +332,10 @@ def resolving_residue(label, common_mode, trip_point, sign, learnt=None):
 
 
 def cycle(name, common_mode, difference):
-    control = CYCLE.format(half=half, clock=CLOCK, end=CLOCK + 100e-9 / 12)
+    control = CYCLE.format(half=half, end=CLOCK + (1 + DUTY) * PERIOD + 0.2e-9, done_delay=done_delay, hold=HOLD)
     figures = simulate(name, common_mode, difference, control)
-    needed = ["dl_ns", "done_ns", "rdy_done", "bit_done", "rdy_reset", "bit_reset", "dl_reset", "done_reset",
-              "i_deadline", "i_detector"]
+    needed = ["dl_ns", "rdy_done", "bit_done", "rdy_low", "rdy_high", "bit_low", "bit_high", "rdy_cleared",
+              "bit_cleared", "dl_reset", "i_deadline", "i_detector"]
     missing = [key for key in needed if key not in figures]
     if missing:
         sys.exit(f"cycle {name} measured no {', '.join(missing)}")
@@ -321,9 +343,13 @@ def cycle(name, common_mode, difference):
 
 
 def wrong_levels(figures, expect_bit):
-    """Not ready at DONE, a wrong bit, or a signal left above 10% of vdd in reset."""
+    """Not ready at DONE, a wrong bit, rdy or bit leaving its rail between DONE and the end of
+    the register's hold, rdy or bit not cleared by the next DL, or DL not reset before the next
+    CLKC."""
     count = int(figures["rdy_done"] < half) + int((figures["bit_done"] > half) != expect_bit)
-    return count + sum(figures[key] > 0.1 * vdd for key in ("rdy_reset", "bit_reset", "dl_reset", "done_reset"))
+    count += int(figures["rdy_low"] < 0.9 * vdd)
+    count += int(figures["bit_low"] < 0.9 * vdd) if expect_bit else int(figures["bit_high"] > 0.1 * vdd)
+    return count + sum(figures[key] > 0.1 * vdd for key in ("rdy_cleared", "bit_cleared", "dl_reset"))
 
 
 # trip points: the MSB's within 8 mV of zero, the later ones within 3 mV of it (wider if not there)
@@ -367,10 +393,9 @@ for label in CASES:
     figures = cycle(f"cycle_{label}", common_mode, difference)
     wrong += wrong_levels(figures, expect_bit)
     print(f"dl_{label}_ns = {figures['dl_ns']:.4f}")
-    print(f"done_{label}_ns = {figures['done_ns']:.4f}")
     if label == "msb":
         # one decision's energy at 80 M decisions a second
-        scale = vdd * 100e-9 / 12 * 80e6 * 1e6
+        scale = vdd * PERIOD * 80e6 * 1e6
         print(f"power_deadline_uw = {-figures['i_deadline'] * scale:.4f}")
         print(f"power_detector_uw = {-figures['i_detector'] * scale:.4f}")
 print(f"wrong_levels = {wrong}")

@@ -20,16 +20,15 @@ rclk clk clkc 50
 xcomp inp inn clkc outp outn prep pren vdd 0 comparator
 
 * the comparator's own loads: deadline and detector, which drive the logic pins
-xdl prep pren clkc dl done vdd 0 deadline
+xdl prep pren clkc dl vdd 0 deadline
 xdet outp outn dl clkc rdy bit vdd 0 detector
-cw_done done 0 5f
 cw_rdy rdy 0 3f
 cw_bit bit 0 3f
 
 .control
 set num_threads=1
 set noaskquit
-save outp outn clkc vdd dl done
+save outp outn clkc vdd dl
 
 foreach cm 0.45 0.0023
   alterparam vcm=$cm
@@ -109,15 +108,12 @@ foreach cm 0.45 0.0023
     let tdec[index] = tout - tclk
     if index eq 0
       meas tran tdl when v(dl)=vmid rise=1
-      meas tran tdone when v(done)=vmid rise=1
-      if tdl < 0 | tdone < 0
-        echo "error: no DL or DONE at vcm=$cm"
+      if tdl < 0
+        echo "error: no DL at vcm=$cm"
         quit 1
       end
       let dlps = (tdl - tclk)*1e12
-      let doneps = (tdone - tdl)*1e12
       echo "dl_ps = $&dlps"
-      echo "done_after_dl_ps = $&doneps"
     end
     let index = index + 1
     destroy tran1

@@ -187,8 +187,8 @@ def line_to_gate(cell, y, x_from, strip, direction):
 
 
 # chain stage: load inverter gates, hold PMOS and the stage inverter, west to east,
-# drawn once and placed as copies. The output line runs west on level 1 to the
-# next stage's input contact, one stage pitch away.
+# drawn as its own cell. The output line runs west on level 1 to the DL driver's
+# input contact, one stage pitch away.
 STAGE_INVERTER = ((0.5, 0.13), (0.5, 0.13))
 STAGE_LOAD = ((0.25, 0.13), (0.5, 0.13))
 STAGE_HOLD = (None, (0.5, 0.13))
@@ -219,45 +219,21 @@ rect(stage, METAL1, hold.strips[0].left, y_tie - 0.15, X_HOLD + 0.105, VDD_BOTTO
 hold_drain = hold.strips[1]
 rect(stage, METAL1, hold_drain.left, PMOS_BOTTOM + 0.15, stage_out.right, PMOS_BOTTOM + 0.35)
 
-# output line: ends on the next stage's input contact
+# output line: ends on the DL driver's input contact
 next_in = stage_in - STAGE_PITCH
 line(stage, LEVEL[1], next_in - 0.13, stage_out.left)
 
-# stages from east to west; the DL driver sits where one more stage's inverter
-# would, so that the last stage output is wired like the others
-STAGES = 7
-X_STAGE = [(STAGES - k) * STAGE_PITCH for k in range(STAGES)]
-stage_activs, placed = placed, []
-for x in X_STAGE:
-    top.insert(pya.DCellInstArray(stage.cell_index(), pya.DTrans(pya.DVector(x, 0))))
-    placed += [(kind, box.moved(pya.DVector(x, 0))) for kind, box in stage_activs]
+# the stage, one stage pitch east of the DL driver
+X_FIRST = STAGE_PITCH
+top.insert(pya.DCellInstArray(stage.cell_index(), pya.DTrans(pya.DVector(X_FIRST, 0))))
+placed = [(kind, box.moved(pya.DVector(X_FIRST, 0))) for kind, box in placed]
 
 X_DL = 0.0
 dl_out = inverter(top, DL_WIDTH, DL_WIDTH, 0.13, X_DL, output_east=False)
 contact(top, beside(dl_out, +1), LEVEL[1], pad=False)
 
-# slow tail to DONE, west of the DL driver: d0, d1, d2, done
-DL_DRIVER = ((DL_WIDTH, 0.13), (DL_WIDTH, 0.13))
-D0 = ((0.15, 0.13), (0.3, 0.13))
-D1 = ((0.15, 0.5), (0.3, 0.5))
-DONE = ((0.3, 0.13), (0.6, 0.13))
-X_D0 = X_DL - step(D0, DL_DRIVER)
-X_D1 = X_D0 - step(D1, D0)
-X_D2 = X_D1 - step(D1, D1)
-X_DONE = X_D2 - step(DONE, D1)
-
-d0_out = inverter(top, 0.15, 0.3, 0.13, X_D0, output_east=False)
-line_to_gate(top, LEVEL[1], dl_out.left, d0_out, +1)
-d1_out = inverter(top, 0.15, 0.3, 0.5, X_D1, output_east=False)
-line_to_gate(top, LEVEL[1], d0_out.left, d1_out, +1)
-d2_out = inverter(top, 0.15, 0.3, 0.5, X_D2, output_east=False)
-line_to_gate(top, LEVEL[1], d1_out.left, d2_out, +1)
-done_out = inverter(top, 0.3, 0.6, 0.13, X_DONE, output_east=False)
-line_to_gate(top, LEVEL[1], d2_out.left, done_out, +1)
-
-# clock buffers east of the first stage, outputs on their east side, each
+# clock buffers east of the stage, outputs on their east side, each
 # reaching the next gate on level 2 in Metal1
-X_FIRST = X_STAGE[0]
 CLOCK = ((0.3, 0.13), (0.6, 0.13))
 CLOCK_WEAK = ((0.15, 0.13), (0.3, 0.13))
 X_CLKB = X_FIRST + step(STAGE_INVERTER, CLOCK)
@@ -372,12 +348,11 @@ rect(top, NWELL, WEST_EDGE, PMOS_BOTTOM - 0.31, EAST_EDGE, TOP_EDGE)
 pmos_top = max(box.top for kind, box in placed if kind == "pmos")
 rect(top, PSD, left - 0.18, PMOS_BOTTOM - 0.3, right + 0.18, pmos_top + 0.3)
 
-# pins: clkc and dl from the top edge, done at the west edge
+# pins: clkc and dl from the top edge
 drop(top, x_clkc, LEVEL[3], TOP_EDGE)
 x_dl = (dl_out.left + dl_out.right) / 2
 via(top, x_dl, LEVEL[3], "v")
 drop(top, x_dl, LEVEL[3], TOP_EDGE)
-line(top, LEVEL[1], WEST_EDGE, done_out.right)
 
 
 def label(text, layer, x, y):
@@ -388,7 +363,6 @@ label("prep", 10, EAST_EDGE - 0.1, LEVEL[1])
 label("pren", 10, EAST_EDGE - 0.1, LEVEL[2])
 label("clkc", 10, x_clkc, TOP_EDGE - 0.2)
 label("dl", 10, x_dl, TOP_EDGE - 0.2)
-label("done", 8, WEST_EDGE + 0.1, LEVEL[1])
 label("vdd", 8, right - 0.3, (VDD_BOTTOM + VDD_TOP) / 2)
 label("vss", 8, right - 0.3, VSS_TOP / 2)
 

@@ -1,4 +1,6 @@
 # Detector layout from the SG13_dev PCells: klayout -zz -r layout/detector.py -rd out=build/gds/detector.gds
+import copy
+
 import pya
 
 try:
@@ -10,405 +12,782 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("detector")
-ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL = (layout.layer(number, 0) for number in (1, 5, 6, 8, 10, 14, 19, 31))
+ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL, VIA2, METAL3 = (
+    layout.layer(number, 0) for number in (1, 5, 6, 8, 10, 14, 19, 31, 29, 30))
 
-# One row with NMOS on the vss rail, PMOS under the vdd rail and a channel between
-# them. Gate contacts and horizontal Metal2 tracks sit on the channel levels, and
-# Metal1 runs vertically except for set_b (level 7) and a few gate-to-gate links.
+# Two rows share the vdd rail: the captures with the ready gates between them
+# below it, and the window, clear, arm and output logic above it, drawn upside
+# down. The upper row is drawn on a channel: NMOS hang from it, PMOS stand on it,
+# gates reach it in poly, strips in Metal3 from a stack at their channel end, and
+# nets run along it on Metal2 levels. The lower row is drawn device by device.
 VSS_TOP = 0.4
 NMOS_BOTTOM = 0.75
-LEVEL = {1: 2.15, 2: 2.57, 3: 2.99, 4: 3.41, 5: 3.83, 6: 4.25, 7: 4.75}
-PMOS_BOTTOM = 5.15
-OVER_PMOS = {1: 5.35, 2: 5.77}
-VDD_BOTTOM, VDD_TOP = 6.35, 6.95
+STEP = 0.42
+RAIL = 0.6
 GAP = 0.3
-CENTRE_GAP = 0.3
+SPACE = 0.21
 
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(x, y, metal2="h"):
-    rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    if metal2 == "h":
-        rect(METAL2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-    else:
-        rect(METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
-def track(level, x1, x2):
-    y = LEVEL[level] if isinstance(level, int) else level
-    rect(METAL2, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
-
-
-def drop(x, y1, y2):
-    rect(METAL2, x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.1)
-
-
-def contact(x, y, pad=True):
-    """Gate contact: poly pad, Cont and, unless a Metal1 line passes, a Metal1 pad of minimum area."""
-    rect(GATPOLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    if pad:
-        rect(METAL1, x - 0.105, y - 0.22, x + 0.105, y + 0.22)
+# lower row levels, from the vss rail up
+TAIL_TOP = NMOS_BOTTOM + 0.35
+Y_ARM = TAIL_TOP + 0.4
+Y_WIN = Y_ARM + STEP
+Y_SA = Y_WIN + STEP
+Y_LG1 = Y_SA + STEP
+N_TOP = Y_LG1 + 0.35 + 1.5
+Y_IN = N_TOP - 0.7
+Y_B = N_TOP + 0.26
+Y_LINE = Y_B + 0.25
+Y_A = Y_LINE + 0.25
+P_BOTTOM = Y_A + 0.26
+P_TOP = P_BOTTOM + 0.81
+Y_LDG = P_TOP + 0.4
+Y_SHIELD = Y_LDG + STEP
+Y_PARM = Y_SHIELD + STEP
+VDD_BOTTOM = Y_PARM + 0.4
 
 
 variants = {}
 
 
-def variant(kind, w, l):
-    if (kind, w, l) not in variants:
-        variants[kind, w, l] = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": 1})
-    return variants[kind, w, l]
+def variant(kind, **params):
+    key = (kind, *sorted(params.items()))
+    if key not in variants:
+        variants[key] = layout.create_cell(kind, "SG13_dev", params)
+    return variants[key]
 
 
-def merged(cell, layer):
-    return pya.Region(cell.begin_shapes_rec(layer)).merged()
+def mos_cell(kind, w, l):
+    return variant(kind, w=f"{w}u", l=f"{l}u", ng=1)
 
 
-def half_width(kind, w, l):
-    return merged(variant(kind, w, l), ACTIV).bbox().to_dtype(layout.dbu).width() / 2
+def boxes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layer)).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
 
 
-def step(left, right):
-    """Gate-to-gate distance of two columns of separate islands; a column is (nmos, pmos), each (w, l) or None."""
-    return GAP + max(half_width(kind, *a) + half_width(kind, *b)
-                     for kind, a, b in zip(("nmos", "pmos"), left, right) if a and b)
+def bbox(cell, layer):
+    return pya.Region(cell.begin_shapes_rec(layer)).bbox().to_dtype(layout.dbu)
 
 
-class Mos:
-    """One PCell device placed by its gate centre, with its strips and gate read from its own shapes."""
+def cx(box):
+    return box.center().x
 
-    def __init__(self, kind, w, l, x, side=1):
-        cell = variant(kind, w, l)
-        gate = merged(cell, GATPOLY).bbox().to_dtype(layout.dbu)
-        activ = merged(cell, ACTIV).bbox().to_dtype(layout.dbu)
-        shift = pya.DVector(x - gate.center().x, (NMOS_BOTTOM if kind == "nmos" else PMOS_BOTTOM) - activ.bottom)
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(shift)))
-        self.gate, self.activ = gate.moved(shift), activ.moved(shift)
-        strips = sorted((polygon.bbox().to_dtype(layout.dbu).moved(shift) for polygon in merged(cell, METAL1).each()),
-                        key=lambda box: box.left)
-        # inner is the strip towards the row's centre line on this device's side
-        self.inner, self.outer = strips if side > 0 else strips[::-1]
+
+def stack_width(kind, w, l, count=1):
+    cell = mos_cell(kind, w, l)
+    strips = boxes(cell, METAL1)
+    return bbox(cell, ACTIV).width() + (strips[1].center().x - strips[0].center().x) * (count - 1)
+
+
+def left_for_gate(kind, w, l, x):
+    """Activ's left edge that puts a single device's gate centre at x."""
+    cell = mos_cell(kind, w, l)
+    return x - (cx(bbox(cell, GATPOLY)) - bbox(cell, ACTIV).left)
+
+
+# lower row: devices and wires in a sheet's frame
+
+class Sheet:
+    """Shapes of a cell in the frame of its x > 0 half; sign -1 draws the mirror image."""
+
+    def __init__(self, cell, sign=1):
+        self.cell, self.sign = cell, sign
+
+    def x(self, x):
+        return self.sign * x
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = self.x(x1), self.x(x2)
+        self.cell.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+class Device:
+    """count fingers sharing their inner strips, Activ from left; NMOS hang from top, PMOS stand on bottom.
+
+    Gates and strips are in the sheet's frame, left to right. A mirrored sheet places the same
+    PCells unmirrored at the mirror position, which the PCells' own symmetry makes exact."""
+
+    def __init__(self, sheet, kind, w, l, left, top=None, bottom=None, count=1):
+        cell = mos_cell(kind, w, l)
+        activ, gate = bbox(cell, ACTIV), bbox(cell, GATPOLY)
+        strips = boxes(cell, METAL1)
+        pitch = strips[1].center().x - strips[0].center().x
+        width = activ.width() + pitch * (count - 1)
+        dy = top - activ.top if top is not None else bottom - activ.bottom
+        self.kind, self.gates, self.strips = kind, [], []
+        for index in range(count):
+            shift = pya.DVector(left - activ.left + pitch * index, dy)
+            self.gates.append(gate.moved(shift))
+            self.strips += [box.moved(shift) for box in strips][0 if index == 0 else 1:]
+        self.activ = pya.DBox(left, activ.bottom + dy, left + width, activ.top + dy)
+        origin = sheet.x(left) if sheet.sign > 0 else sheet.x(left + width)
+        for index in range(count):
+            position = pya.DVector(origin - activ.left + pitch * index, dy)
+            sheet.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(position)))
+
+
+def square(sheet, layer, x, y, half_x, half_y):
+    sheet.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def hline(sheet, layer, y, x1, x2, half=None):
+    half = half or (0.08 if layer == METAL1 else 0.1)
+    sheet.rect(layer, min(x1, x2), y - half, max(x1, x2), y + half)
+
+
+def vline(sheet, layer, x, y1, y2, half=None):
+    half = half or (0.08 if layer == METAL1 else 0.1)
+    sheet.rect(layer, x - half, min(y1, y2), x + half, max(y1, y2))
+
+
+def via1(sheet, x, y):
+    square(sheet, VIA1, x, y, 0.095, 0.095)
+    square(sheet, METAL2, x, y, 0.145, 0.1)
+
+
+def via12(sheet, x, y):
+    """Via1 on a vertical Metal1 line, onto a horizontal Metal2 one."""
+    square(sheet, METAL1, x, y, 0.105, 0.145)
+    via1(sheet, x, y)
+
+
+def via2(sheet, x, y):
+    square(sheet, VIA2, x, y, 0.095, 0.095)
+    square(sheet, METAL2, x, y, 0.145, 0.1)
+    square(sheet, METAL3, x, y, 0.1, 0.145)
+
+
+def pad(sheet, x, y, via=False, metal1=True):
+    """Gate contact with a Metal1 pad, unless a horizontal Metal1 line covers it, and Via1 when asked."""
+    square(sheet, GATPOLY, x, y, 0.15, 0.15)
+    square(sheet, CONT, x, y, 0.08, 0.08)
+    if metal1:
+        square(sheet, METAL1, x, y, 0.155, 0.155)
+    if via:
+        via1(sheet, x, y)
+
+
+def gate_to(sheet, gate, y, x=None, via=False):
+    """Poly from a gate's end to a contact at y, jogged sideways to x."""
+    centre = cx(gate)
+    x = centre if x is None else x
+    if y > gate.top:
+        sheet.rect(GATPOLY, gate.left, gate.top, gate.right, y)
+    else:
+        sheet.rect(GATPOLY, gate.left, y, gate.right, gate.bottom)
+    sheet.rect(GATPOLY, min(x, centre) - 0.15, y - 0.15, max(x, centre) + 0.15, y + 0.15)
+    pad(sheet, x, y, via)
+    return x
+
+
+def gate_column(sheet, n_gate, p_gate, y, x=None):
+    """An NMOS gate joined to the PMOS gate above it in a poly column, contacted at y under a Metal1 line."""
+    left = min(n_gate.left, p_gate.left)
+    right = max(n_gate.right, p_gate.right)
+    sheet.rect(GATPOLY, left, n_gate.top, right, p_gate.bottom)
+    centre = (left + right) / 2
+    x = centre if x is None else x
+    sheet.rect(GATPOLY, min(x, centre) - 0.15, y - 0.15, max(x, centre) + 0.15, y + 0.15)
+    pad(sheet, x, y, metal1=False)
+    return x
+
+
+def extend(sheet, strip, y):
+    """Metal1 of a strip carried on to y."""
+    sheet.rect(METAL1, strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
+
+
+def to_vss(sheet, strip):
+    extend(sheet, strip, VSS_TOP - 0.01)
+
+
+def to_vdd(sheet, strip):
+    extend(sheet, strip, VDD_BOTTOM + 0.01)
+
+
+def strip_via(sheet, strip, kind, metal3=False):
+    """Via1, and Via2 when asked, on the band-side end of a strip; the pads run into the device for area."""
+    x = cx(strip)
+    if kind == "nmos":
+        y, inward = strip.top - 0.15, -1
+    else:
+        y, inward = strip.bottom + 0.15, 1
+    sheet.rect(METAL1, x - 0.105, y - 0.145 * inward, x + 0.105, y + 0.3 * inward)
+    square(sheet, VIA1, x, y, 0.095, 0.095)
+    sheet.rect(METAL2, x - 0.145, y - 0.15 * inward, x + 0.145, y + 0.35 * inward)
+    if metal3:
+        via2(sheet, x, y)
+    return x, y
+
+
+def path(sheet, layer, points, half=0.1):
+    """A wire through points, each segment carried half a width past its ends."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        sheet.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+# capture: cross pair over the tail and keepers over the cross pair in the
+# middle; steering, loads, precharge, split gate and set inverter on each side.
+# Each node's drains meet on one Metal1 line through the band between the NMOS
+# and PMOS, its gates sit on one Metal1 line along the band, and it reaches the
+# other side's cross gates on a short crossover. Only the band carries a and b,
+# and nothing runs along it. The b side is the mirror image of the a side but
+# for the crossovers, one above the other, and the split gate's series NMOS.
+capture = layout.create_cell("detector_capture")
+core = Sheet(capture)
+cross = Device(core, "nmos", 1.5, 0.13, -stack_width("nmos", 1.5, 0.13, 2) / 2, top=N_TOP, count=2)
+keeper = Device(core, "pmos", 0.2, 0.13, -stack_width("pmos", 0.2, 0.13, 2) / 2, bottom=P_BOTTOM, count=2)
+tail = Device(core, "nmos", 0.35, 0.13, -stack_width("nmos", 0.35, 0.13, 2) / 2, bottom=NMOS_BOTTOM, count=2)
+vline(core, METAL1, cx(cross.strips[1]), tail.strips[1].top, cross.strips[1].bottom)
+to_vdd(core, keeper.strips[1])
+via2(core, 0.0, Y_ARM)
+via2(core, 0.0, Y_PARM)
+vline(core, METAL3, 0.0, Y_ARM, Y_PARM)
+
+
+def capture_half(sign):
+    """One side of the capture in its own frame: a for sign 1, b for sign -1.
+
+    The set inverter's PMOS and the split gate's PMOS share the node's gate and
+    vdd, so they stand one above the other on one poly column."""
+    s = Sheet(capture, sign)
+    steer = Device(s, "nmos", 0.3, 0.13, cross.activ.right + SPACE, top=N_TOP)
+    window = Device(s, "nmos", 0.25, 0.13, tail.activ.right + SPACE, bottom=NMOS_BOTTOM)
+    split_n = Device(s, "nmos", 0.2, 0.3, steer.activ.right + SPACE, top=N_TOP)
+    inverter_n = Device(s, "nmos", 0.3, 0.3, split_n.activ.right + SPACE, top=N_TOP)
+    load = Device(s, "pmos", 0.35, 0.13, keeper.activ.right + SPACE, bottom=P_BOTTOM)
+    precharge = Device(s, "pmos", 0.8, 0.13, load.activ.right + SPACE, bottom=P_BOTTOM)
+    x_column = cx(inverter_n.gates[0])
+    inverter_p = Device(s, "pmos", 0.2, 0.3, left_for_gate("pmos", 0.2, 0.3, x_column), bottom=P_BOTTOM)
+    split_p = Device(s, "pmos", 0.15, 0.3, left_for_gate("pmos", 0.15, 0.3, x_column),
+                     bottom=inverter_p.activ.top + SPACE)
+
+    # the node: drains bridged in pairs and joined through the band, clear of
+    # the other crossover's contact and of the steering gate
+    x_node = 0.75
+    s.rect(METAL1, cross.strips[2].left, N_TOP - 0.16, steer.strips[0].right, N_TOP)
+    s.rect(METAL1, keeper.strips[2].left, P_BOTTOM, load.strips[0].right, P_BOTTOM + 0.16)
+    vline(s, METAL1, x_node, N_TOP - 0.16, P_BOTTOM + 0.16)
+    extend(s, precharge.strips[1], Y_LINE - 0.08)
+
+    # crossover to the other side's cross gates, its contact moved toward the
+    # middle to shorten the run beside the other crossover
+    y_cross = Y_A if sign > 0 else Y_B
+    x_cross = gate_column(s, cross.gates[0], keeper.gates[0], y_cross, -0.14)
+    hline(s, METAL1, y_cross, x_cross - 0.13, x_node)
+
+    # the node's gates: split gate's NMOS, and the column of the set inverter
+    # and the split gate's PMOS, its contact moved off the inverter's output
+    gate = split_n.gates[0]
+    s.rect(GATPOLY, gate.left, gate.top, gate.right, Y_LINE + 0.15)
+    pad(s, cx(gate), Y_LINE, metal1=False)
+    x_inverter = gate_column(s, inverter_n.gates[0], inverter_p.gates[0], Y_LINE, x_column - 0.05)
+    gate = inverter_p.gates[0]
+    s.rect(GATPOLY, gate.left, gate.top, gate.right, split_p.gates[0].bottom)
+    hline(s, METAL1, Y_LINE, x_node - 0.08, x_inverter + 0.13)
+    output = (inverter_n.strips[1], inverter_p.strips[1])
+    s.rect(METAL1, min(box.left for box in output), N_TOP - 0.1, max(box.right for box in output), P_BOTTOM + 0.1)
+    to_vdd(s, inverter_p.strips[0])
+    via12(s, cx(inverter_p.strips[0]), Y_SHIELD)
+    to_vss(s, inverter_n.strips[0])
+
+    # steering input, to a Metal3 stub over the steering source
+    x_stub = cx(steer.strips[1]) + 0.07
+    x_in = gate_to(s, steer.gates[0], Y_IN, cx(steer.gates[0]) - 0.16, via=True)
+    hline(s, METAL2, Y_IN, x_in - 0.25, x_stub)
+    via2(s, x_stub, Y_IN)
+    vline(s, METAL3, x_stub, Y_IN, VDD_BOTTOM)
+
+    # steering source to its half of the window's tail
+    sa = (steer.strips[1], window.strips[1])
+    s.rect(METAL1, min(box.left for box in sa), window.strips[1].bottom, max(box.right for box in sa), steer.strips[1].top)
+    via12(s, cx(steer.strips[1]), Y_SA)
+    hline(s, METAL2, Y_SA, 0.0, cx(steer.strips[1]) + 0.145)
+    to_vss(s, window.strips[0])
+    x_win = gate_to(s, window.gates[0], Y_WIN, cx(steer.gates[0]) - 0.16, via=True)
+    hline(s, METAL2, Y_WIN, 0.0, x_win)
+
+    # tail gate
+    s.rect(GATPOLY, tail.gates[1].left, tail.gates[1].top, tail.gates[1].right, Y_ARM)
+    s.rect(GATPOLY, 0.0, Y_ARM - 0.15, 0.6, Y_ARM + 0.15)
+    pad(s, 0.45, Y_ARM, via=True)
+    hline(s, METAL2, Y_ARM, 0.0, 0.45)
+    to_vss(s, tail.strips[2])
+
+    # loads and precharge, gated from lines above the PMOS
+    to_vdd(s, load.strips[1])
+    gate_to(s, load.gates[0], Y_LDG, cx(load.gates[0]) - 0.16, via=True)
+    to_vdd(s, precharge.strips[0])
+    x_arm = gate_to(s, precharge.gates[0], Y_PARM, cx(precharge.gates[0]) + 0.16, via=True)
+    hline(s, METAL2, Y_PARM, 0.0, x_arm + 0.145)
+
+    # split gate: parallel PMOS to ldg above, series NMOS through lg1 below; on
+    # the a side ldg climbs from the NMOS on Metal2 over the precharge's vdd
+    extend(s, split_p.strips[1], Y_LDG)
+    via12(s, cx(split_p.strips[1]), Y_LDG)
+    hline(s, METAL2, Y_LDG, 0.0, cx(split_p.strips[1]))
+    extend(s, split_n.strips[1], Y_LG1)
+    via12(s, cx(split_n.strips[1]), Y_LG1)
+    hline(s, METAL2, Y_LG1, 0.0, cx(split_n.strips[1]))
+    if sign > 0:
+        strip = split_n.strips[0]
+        s.rect(METAL1, strip.left - 0.025, strip.top - 0.45, strip.right + 0.025, strip.top - 0.005)
+        square(s, VIA1, cx(strip), strip.top - 0.15, 0.095, 0.095)
+        vline(s, METAL2, cx(strip), strip.top - 0.3, Y_LDG)
+    else:
+        to_vss(s, split_n.strips[0])
+    return {"in": x_stub, "set": max(box.right for box in output), "win": x_win, "arm": x_arm,
+            "edge": max(inverter_n.activ.right, inverter_p.activ.right)}
+
+
+CAPTURE = capture_half(1)
+capture_half(-1)
+
+# ready gates between the captures: the rdy nor on setp and setn in the middle,
+# bit_b's inverter on setp to the west and its dummy on setn to the east
+lower = Sheet(top)
+ready_n = Device(lower, "nmos", 0.3, 0.13, -stack_width("nmos", 0.3, 0.13, 2) / 2, top=N_TOP, count=2)
+ready_p = Device(lower, "pmos", 0.6, 0.13, -stack_width("pmos", 0.6, 0.13, 2) / 2, bottom=P_BOTTOM, count=2)
+to_vss(lower, ready_n.strips[0])
+to_vss(lower, ready_n.strips[2])
+to_vdd(lower, ready_p.strips[0])
+X_RDY_B_LOW = cx(ready_n.strips[1])
+strip_via(lower, ready_n.strips[1], "nmos", metal3=True)
+x, y = strip_via(lower, ready_p.strips[2], "pmos", metal3=True)
+hline(lower, METAL3, y, X_RDY_B_LOW - 0.1, x + 0.1)
+
+MIDDLE = {}
+for sign in (1, -1):
+    half = Sheet(top, sign)
+    inverter_n = Device(half, "nmos", 0.15, 0.13, ready_n.activ.right + SPACE, top=N_TOP)
+    inverter_p = Device(half, "pmos", 0.3, 0.13, left_for_gate("pmos", 0.3, 0.13, cx(inverter_n.gates[0])),
+                        bottom=P_BOTTOM)
+    gate_column(half, inverter_n.gates[0], inverter_p.gates[0], Y_LINE)
+    gate_column(half, ready_n.gates[1], ready_p.gates[1], Y_LINE)
+    to_vss(half, inverter_n.strips[1])
+    to_vdd(half, inverter_p.strips[1])
+    if sign > 0:
+        to_vss(half, inverter_n.strips[0])
+        to_vdd(half, inverter_p.strips[0])
+    else:
+        x_n, y_n = strip_via(half, inverter_n.strips[0], "nmos", metal3=True)
+        x_p, y_p = strip_via(half, inverter_p.strips[0], "pmos", metal3=True)
+        MIDDLE["bit_b"] = -(x_n + x_p) / 2
+        half.rect(METAL3, min(x_n, x_p) - 0.115, y_n - 0.145, max(x_n, x_p) + 0.115, y_p)
+    MIDDLE["edge"] = max(inverter_n.activ.right, inverter_p.activ.right)
+
+X_CAP = MIDDLE["edge"] + GAP + CAPTURE["edge"]
+CAPP = pya.DTrans(pya.DVector(-X_CAP, 0))
+CAPN = pya.DTrans(pya.DTrans.M90, pya.DVector(X_CAP, 0))
+for trans in (CAPP, CAPN):
+    top.insert(pya.DCellInstArray(capture.cell_index(), trans))
+
+# set lines into the ready gates, and the window, tail and precharge lines
+# along the row
+for sign in (1, -1):
+    half = Sheet(top, sign)
+    hline(half, METAL1, Y_LINE, cx(ready_n.gates[1]) - 0.13, X_CAP - CAPTURE["set"] + 0.1)
+hline(lower, METAL2, Y_WIN, -X_CAP - CAPTURE["win"], X_CAP + CAPTURE["win"])
+hline(lower, METAL2, Y_PARM, -X_CAP - CAPTURE["arm"], X_CAP + CAPTURE["arm"])
+
+# A vdd line between ldg and the tail and precharge line, which otherwise run
+# 0.22 um apart along the captures and would kick the loads' gates as arm rises.
+hline(lower, METAL2, Y_SHIELD, -X_CAP - CAPTURE["edge"], X_CAP + CAPTURE["edge"])
+
+
+# upper row
+
+class Row:
+    """A row's frame, with the channel level of each of its nets (None: joined in Metal3 alone)."""
+
+    def __init__(self, nmos_height, pmos_height, plan):
+        self.n_top = NMOS_BOTTOM + nmos_height
+        self.plan = plan
+        self.p_bottom = self.level(max(level for level in plan.values() if level)) + 0.4
+        self.vdd_bottom = self.p_bottom + pmos_height + 0.4
+
+    def level(self, number):
+        return self.n_top + 0.4 + STEP * (number - 1)
+
+
+class Canvas:
+    """A cell drawn in a row's frame, placed in the top cell by trans."""
+
+    def __init__(self, cell, row, trans=pya.DTrans()):
+        self.cell, self.row, self.trans = cell, row, trans
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(layer).insert(self.trans * pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, cell, shift):
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), self.trans * pya.DTrans(shift)))
+
+
+class Stack:
+    """Devices in a row sharing their inner strips, centred on centre; gates and strips left to right."""
+
+    def __init__(self, canvas, kind, w, l, count, centre):
+        cell = mos_cell(kind, w, l)
+        activ, gate = bbox(cell, ACTIV), bbox(cell, GATPOLY)
+        strips = boxes(cell, METAL1)
+        pitch = strips[1].center().x - strips[0].center().x
+        width = activ.width() + pitch * (count - 1)
+        row = canvas.row
+        dy = row.n_top - activ.top if kind == "nmos" else row.p_bottom - activ.bottom
+        self.kind, self.gates, self.strips = kind, [], []
+        for index in range(count):
+            shift = pya.DVector(centre - width / 2 - activ.left + pitch * index, dy)
+            canvas.place(cell, shift)
+            self.gates.append(gate.moved(shift))
+            self.strips += [box.moved(shift) for box in strips][0 if index == 0 else 1:]
+        self.activ = pya.DBox(centre - width / 2, activ.bottom + dy, centre + width / 2, activ.top + dy)
+
+
+def column_width(nmos=None, pmos=None):
+    return max(stack_width(kind, *spec) for kind, spec in (("nmos", nmos), ("pmos", pmos)) if spec)
+
+
+def column(canvas, left, nmos=None, pmos=None):
+    """An NMOS stack under a PMOS stack on one centre line; each is (w, l, count) or None."""
+    width = column_width(nmos, pmos)
+    centre = left + width / 2
+    n = Stack(canvas, "nmos", *nmos, centre) if nmos else None
+    p = Stack(canvas, "pmos", *pmos, centre) if pmos else None
+    return n, p, left + width + GAP
+
+
+# pins of a net: a source/drain strip, a gate, a Metal3 line drawn elsewhere at x
+class Strip:
+    def __init__(self, stack, index):
+        self.box, self.kind = stack.strips[index], stack.kind
+
+
+class Gate:
+    def __init__(self, stack, index, jog=0.0):
+        self.box, self.kind, self.jog = stack.gates[index], stack.kind, jog
+
+
+class Line:
+    def __init__(self, x):
         self.x = x
 
 
-def strip_to(strip, y):
-    """Extends a source/drain strip vertically to y (a rail, a level or another strip)."""
-    rect(METAL1, strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
+class Reach:
+    """A point the Metal2 track must reach, on a pad or track drawn elsewhere."""
+
+    def __init__(self, x):
+        self.x = x
 
 
-def join(lower, upper):
-    """Output strip from an NMOS strip to the PMOS strip above it."""
-    box = pya.DBox(min(lower.left, upper.left), lower.bottom, max(lower.right, upper.right), upper.top)
-    rect(METAL1, box.left, box.bottom, box.right, box.top)
-    return box
+def export(pin, trans):
+    """The pin of a placed copy, in the frame it is placed in."""
+    placed = copy.copy(pin)
+    placed.box = trans * pin.box
+    return placed
 
 
-def centre(strip):
-    return strip.center().x
+def strip_end(canvas, pin):
+    """Metal1-Metal3 stack at the channel end of a strip; its Metal1 and Metal2 pads run into the device for area."""
+    row, x = canvas.row, cx(pin.box)
+    if pin.kind == "nmos":
+        y, inward = row.n_top - 0.15, -1
+    else:
+        y, inward = row.p_bottom + 0.15, 1
+    canvas.rect(METAL1, x - 0.105, y - 0.145 * inward, x + 0.105, y + 0.3 * inward)
+    via1(canvas, x, y)
+    canvas.rect(METAL2, x - 0.145, y - 0.15 * inward, x + 0.145, y + 0.35 * inward)
+    via2(canvas, x, y)
+    return y
 
 
-def clear_of(strip, direction):
-    """Centre of a contact pad on the given side (+1 right, -1 left) of a strip that rises past it."""
-    return strip.right + 0.285 if direction > 0 else strip.left - 0.285
+def contact(canvas, x, y):
+    """Gate contact with Via1 on top."""
+    pad(canvas, x, y, via=True)
 
 
-def line_to_gate(start, strip, y):
-    """Metal1 line on y from a strip to a gate contact that stops 0.2 short of the output strip beyond the gate."""
-    direction = 1 if centre(strip) > centre(start) else -1
-    end = strip.left - 0.2 if direction > 0 else strip.right + 0.2
-    contact(end - direction * 0.13, y, pad=False)
-    rect(METAL1, start.left if direction > 0 else start.right, y - 0.1, end, y + 0.1)
+def overlapping(pins, reach=0.0):
+    """Pins grouped where their boxes overlap in x, or come within reach: an NMOS strip or gate under its PMOS one."""
+    groups = []
+    for pin in sorted(pins, key=lambda pin: pin.box.left):
+        if groups and pin.box.left < groups[-1][-1].box.right + reach:
+            groups[-1].append(pin)
+        else:
+            groups.append([pin])
+    return groups
 
 
-def poly_line(device, y):
-    """Gate poly from the device's own gate end to y, at the gate's width."""
-    rect(GATPOLY, device.gate.left, device.gate.top if device.activ.bottom < y else device.gate.bottom,
-         device.gate.right, y)
+def wire(canvas, net, *pins):
+    """One net: its strips and gates brought to its channel level and joined there in Metal2.
+
+    Without a level, an NMOS strip and the PMOS strip above it are joined in Metal3 alone."""
+    level = canvas.row.plan[net]
+    y = canvas.row.level(level) if level else None
+    xs = []
+    for group in overlapping([pin for pin in pins if isinstance(pin, Strip)], 0.25):
+        ends = [strip_end(canvas, pin) for pin in group] + ([y] if y else [])
+        left = min(pin.box.center().x for pin in group)
+        right = max(pin.box.center().x for pin in group)
+        canvas.rect(METAL3, left - 0.1, min(ends) - 0.145, right + 0.1, max(ends) + 0.145)
+        if y:
+            xs.append((left + right) / 2)
+            via2(canvas, xs[-1], y)
+    for group in overlapping([pin for pin in pins if isinstance(pin, Gate)]):
+        left = max(pin.box.left for pin in group)
+        right = min(pin.box.right for pin in group)
+        if right - left < 0.13:
+            left, right = min(pin.box.left for pin in group), max(pin.box.right for pin in group)
+        ends = [pin.box.top if pin.kind == "nmos" else pin.box.bottom for pin in group]
+        canvas.rect(GATPOLY, left, min(ends + [y]), right, max(ends + [y]))
+        centre = (left + right) / 2
+        x = centre + group[0].jog
+        if group[0].jog:
+            canvas.rect(GATPOLY, min(x, centre) - 0.15, y - 0.15, max(x, centre) + 0.15, y + 0.15)
+        contact(canvas, x, y)
+        xs.append(x)
+    for pin in pins:
+        if isinstance(pin, Line):
+            via2(canvas, pin.x, y)
+        if isinstance(pin, (Line, Reach)):
+            xs.append(pin.x)
+    if y is not None and len(xs) > 1:
+        canvas.rect(METAL2, min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+    return xs
 
 
-def shared_gate(nmos, pmos):
-    width = min(nmos.gate.width(), pmos.gate.width())
-    rect(GATPOLY, nmos.x - width / 2, nmos.gate.top, nmos.x + width / 2, pmos.gate.bottom)
+def fill(canvas, stack, index):
+    """Metal1 of minimum area on an inner strip of a stack that nothing else touches."""
+    strip = stack.strips[index]
+    if stack.kind == "nmos":
+        canvas.rect(METAL1, strip.left, strip.top - 0.6, strip.right, strip.top)
+    else:
+        canvas.rect(METAL1, strip.left, strip.bottom, strip.right, strip.bottom + 0.6)
 
 
-nmos_devices, pmos_devices = [], []
+def to_rail(canvas, stack, *indices):
+    for index in indices:
+        strip = stack.strips[index]
+        if stack.kind == "nmos":
+            canvas.rect(METAL1, strip.left, VSS_TOP - 0.01, strip.right, strip.top)
+        else:
+            canvas.rect(METAL1, strip.left, strip.bottom, strip.right, canvas.row.vdd_bottom + 0.01)
 
 
-def nmos(w, l, x, side=1):
-    device = Mos("nmos", w, l, x, side)
-    nmos_devices.append(device)
-    return device
+# channel plan of the upper row
+# A gate contact or strip end keeps two levels from one within 0.41 um that comes
+# from the other side of the channel.
+top_row = Row(1.2, 1.0, {
+    "dlb_link": 1, "w1": 1, "w2": 1, "w3": 1, "stage_in": 1, "stage_out": 1, "rdy": 1, "bit": 1,
+    "out": 2, "dl": 2, "clkc": 2, "cb": 3, "dlb": 3, "clr": 3, "w2_arm": 4, "armb": 4,
+    "win": 5, "rdy_b": 5, "bit_b": 5, "arm": 5, "clrb": 6, "plo": 7, "nlo": 8, "c": None,
+})
+
+# window stage: inverter and its load, drawn once; its input contact sits west of
+# the gate, clear of the output, so that the chain runs on one level
+stage = layout.create_cell("detector_stage")
+st = Canvas(stage, top_row)
+STAGE = ((0.5, 0.13, 1), (0.5, 0.13, 1))
+stage_n, stage_p, x = column(st, -column_width(*STAGE) / 2, *STAGE)
+stage_load_n, stage_load_p, x = column(st, x, nmos=(0.25, 0.13, 1), pmos=(0.5, 0.13, 1))
+STAGE_PITCH = x + column_width(*STAGE) / 2
+for stack, indices in ((stage_n, (0,)), (stage_p, (0,)), (stage_load_n, (0, 1)), (stage_load_p, (0, 1))):
+    to_rail(st, stack, *indices)
+wire(st, "stage_out", Strip(stage_n, 1), Strip(stage_p, 1), Gate(stage_load_n, 0), Gate(stage_load_p, 0))
+STAGE_IN = wire(st, "stage_in", Gate(stage_n, 0, jog=-0.4), Gate(stage_p, 0, jog=-0.4))[0]
+STAGE_OUT = cx(stage_n.strips[1])
+STAGE_LOAD = cx(stage_load_n.gates[0])
+
+# condition: low-threshold inverter, the nand with the other side's inverter, and
+# the steering driver; drawn for outp and placed mirrored for outn
+condition = layout.create_cell("detector_condition")
+co = Canvas(condition, top_row)
+lo_n, lo_p, x = column(co, 0.0, nmos=(1.0, 0.3, 1), pmos=(0.15, 1.0, 1))
+nand_n, nand_p, x = column(co, x, nmos=(0.6, 0.13, 2), pmos=(0.4, 0.13, 2))
+drive_n, drive_p, x = column(co, x, nmos=(0.4, 0.13, 1), pmos=(0.8, 0.13, 1))
+CONDITION_WIDTH = x - GAP
+for stack, indices in ((lo_n, (0,)), (lo_p, (0,)), (nand_n, (2,)), (nand_p, (0, 2)), (drive_n, (0,)), (drive_p, (0,))):
+    to_rail(co, stack, *indices)
+X_OUT = wire(co, "out", Gate(lo_n, 0), Gate(lo_p, 0), Gate(nand_n, 0), Gate(nand_p, 0))[0]
+wire(co, "cb", Strip(nand_n, 0), Strip(nand_p, 1), Gate(drive_n, 0), Gate(drive_p, 0))
+wire(co, "c", Strip(drive_n, 1), Strip(drive_p, 1))
+
+# upper row, west to east: outp's condition, DL buffer, window stages, window
+# gate, clear and its inverter, rdy and bit gates, arm latch, outn's condition
+Y_MIRROR = VDD_BOTTOM + top_row.vdd_bottom + RAIL
+upper = Canvas(top, top_row, pya.DTrans(pya.DTrans.M0, pya.DVector(0, Y_MIRROR)))
+DLB = ((0.4, 0.13, 1), (0.8, 0.13, 1))
+NOR = ((0.3, 0.13, 2), (0.8, 0.13, 2))
+CLEAR = ((0.4, 0.13, 2), (0.3, 0.13, 2))
+CLEAR_INVERTER = ((0.3, 0.13, 1), (0.6, 0.13, 1))
+OUTPUT = ((0.3, 0.13, 2), (1.0, 0.13, 2))
+ARM = ((1.2, 0.13, 2), (0.8, 0.13, 2))
+ARMB_WIDTH = stack_width("pmos", 0.8, 0.13) + GAP + stack_width("pmos", 0.3, 0.13)
+LOGIC_WIDTH = (sum(column_width(*spec) + GAP for spec in (DLB, NOR, CLEAR, CLEAR_INVERTER, OUTPUT, OUTPUT, ARM))
+               + 3 * STAGE_PITCH + ARMB_WIDTH)
+
+dlb_n, dlb_p, x = column(upper, -LOGIC_WIDTH / 2, *DLB)
+stages = []
+for _ in range(3):
+    stages.append(x + column_width(*STAGE) / 2)
+    top.insert(pya.DCellInstArray(stage.cell_index(), upper.trans * pya.DTrans(pya.DVector(stages[-1], 0))))
+    x += STAGE_PITCH
+win_n, win_p, x = column(upper, x, *NOR)
+clr_n, clr_p, x = column(upper, x, *CLEAR)
+clri_n, clri_p, x = column(upper, x, *CLEAR_INVERTER)
+rdy_n, rdy_p, x = column(upper, x, *OUTPUT)
+bit_n, bit_p, x = column(upper, x, *OUTPUT)
+arm_n, arm_p, x = column(upper, x, *ARM)
+# armb's PMOS differ in width, so they are two islands, each gate joined to its
+# NMOS twin by a jog at the contact
+armb_n = Stack(upper, "nmos", 0.4, 0.13, 2, x + ARMB_WIDTH / 2)
+armb_p1 = Stack(upper, "pmos", 0.8, 0.13, 1, x + stack_width("pmos", 0.8, 0.13) / 2)
+armb_p2 = Stack(upper, "pmos", 0.3, 0.13, 1, x + ARMB_WIDTH - stack_width("pmos", 0.3, 0.13) / 2)
+
+CONDP = pya.DTrans(pya.DVector(-LOGIC_WIDTH / 2 - GAP - CONDITION_WIDTH, 0))
+CONDN = pya.DTrans(pya.DTrans.M90, pya.DVector(LOGIC_WIDTH / 2 + GAP + CONDITION_WIDTH, 0))
+for trans in (CONDP, CONDN):
+    top.insert(pya.DCellInstArray(condition.cell_index(), upper.trans * trans))
+
+# upper row supplies
+for stack, indices in ((dlb_n, (0,)), (dlb_p, (0,)), (win_n, (1,)), (win_p, (0,)), (clr_n, (2,)), (clr_p, (0, 2)),
+                       (clri_n, (0,)), (clri_p, (0,)), (rdy_n, (1,)), (rdy_p, (0,)), (bit_n, (1,)), (bit_p, (0,)),
+                       (arm_n, (2,)), (arm_p, (0, 2)), (armb_n, (2,)), (armb_p1, (0,)), (armb_p2, (1,))):
+    to_rail(upper, stack, *indices)
+for stack in (clr_n, armb_n):
+    fill(upper, stack, 1)
 
 
-def pmos(w, l, x, side=1):
-    device = Mos("pmos", w, l, x, side)
-    pmos_devices.append(device)
-    return device
+def pin_of(pin, trans):
+    return export(pin, trans).box.center().x
 
 
-def to_vss(*strips):
-    for strip in strips:
-        strip_to(strip, VSS_TOP)
+# Nets that cross to the lower row leave on Metal3 from a strip of their own or
+# one that carries no via: cp, win, arm, rdy_b and bit_b on the middle strip of
+# their gate's PMOS, cpb between the nand's output and cp.
+X_CP = pin_of(Strip(drive_p, 1), CONDP)
+X_CPB = (pin_of(Strip(nand_p, 1), CONDP) + X_CP) / 2
+X_CN, X_CNB = -X_CP, -X_CPB
+X_WIN = cx(win_p.strips[1])
+X_ARM = cx(arm_p.strips[1])
+X_RDY_B = cx(rdy_p.strips[1])
+X_BIT_B = cx(bit_p.strips[1])
+
+# upper row: conditions
+wire(upper, "plo", export(Strip(lo_n, 1), CONDP), export(Strip(lo_p, 1), CONDP),
+     export(Gate(nand_n, 1), CONDN), export(Gate(nand_p, 1), CONDN))
+wire(upper, "nlo", export(Strip(lo_n, 1), CONDN), export(Strip(lo_p, 1), CONDN),
+     export(Gate(nand_n, 1), CONDP), export(Gate(nand_p, 1), CONDP))
+wire(upper, "cb", Line(X_CPB))
+wire(upper, "cb", Line(X_CNB))
+
+# window chain
+X_STAGE_IN = [x + STAGE_IN for x in stages]
+wire(upper, "dlb_link", Strip(dlb_n, 1), Strip(dlb_p, 1), Reach(X_STAGE_IN[0]))
+wire(upper, "w1", Reach(stages[0] + STAGE_LOAD), Reach(X_STAGE_IN[1]))
+wire(upper, "w2", Reach(stages[1] + STAGE_LOAD), Reach(X_STAGE_IN[2]))
+wire(upper, "w3", Reach(stages[2] + STAGE_LOAD), Gate(win_n, 1), Gate(win_p, 1))
+wire(upper, "w2_arm", Line(stages[1] + STAGE_OUT), Gate(arm_n, 0), Gate(arm_p, 0))
+wire(upper, "dlb", Line(cx(dlb_n.strips[1])), Gate(win_n, 0), Gate(win_p, 0), Gate(clr_n, 1), Gate(clr_p, 1))
+X_DL = wire(upper, "dl", Gate(dlb_n, 0), Gate(dlb_p, 0))[0]
+wire(upper, "win", Strip(win_n, 0), Strip(win_n, 2), Strip(win_p, 2), Line(X_WIN))
+
+# clear, its inverter and the arm latch
+X_CLKC = wire(upper, "clkc", Gate(clr_n, 0), Gate(clr_p, 0))[0]
+wire(upper, "clrb", Strip(clr_n, 0), Strip(clr_p, 1), Gate(clri_n, 0), Gate(clri_p, 0),
+     Gate(armb_n, 0, jog=-0.15), Gate(armb_p1, 0, jog=0.15))
+wire(upper, "clr", Strip(clri_n, 1), Strip(clri_p, 1), Gate(rdy_n, 1), Gate(rdy_p, 1), Gate(bit_n, 1), Gate(bit_p, 1))
+wire(upper, "arm", Strip(arm_n, 0), Strip(arm_p, 1), Gate(armb_n, 1, jog=0.15), Gate(armb_p2, 0, jog=-0.15), Line(X_ARM))
+wire(upper, "armb", Strip(armb_n, 0), Strip(armb_p1, 1), Strip(armb_p2, 0), Gate(arm_n, 1), Gate(arm_p, 1))
+
+# outputs
+wire(upper, "rdy_b", Line(X_RDY_B), Gate(rdy_n, 0), Gate(rdy_p, 0), Reach(cx(rdy_p.gates[0]) - 0.25))
+X_RDY = wire(upper, "rdy", Strip(rdy_n, 0), Strip(rdy_n, 2), Strip(rdy_p, 2))[0]
+wire(upper, "bit_b", Line(X_BIT_B), Gate(bit_n, 0), Gate(bit_p, 0), Reach(cx(bit_p.gates[0]) - 0.25))
+X_BIT = wire(upper, "bit", Strip(bit_n, 0), Strip(bit_n, 2), Strip(bit_p, 2))[0]
 
 
-def to_vdd(*strips):
-    for strip in strips:
-        strip_to(strip, VDD_BOTTOM)
+# Crossings between the rows run on Metal3, jogging along Metal2 lanes over
+# the vdd rail, so that a jog never meets another net's Metal3. The conditions
+# keep off the lane next to the tail and precharge line, and bit_b leaves the
+# ready gates west of its inverter, clear of win's crossing.
+LANES = [VDD_BOTTOM + 0.12 + STEP * index for index in range(3)]
+X_CAPTURE_IN = (-X_CAP + CAPTURE["in"], -X_CAP - CAPTURE["in"], X_CAP - CAPTURE["in"], X_CAP + CAPTURE["in"])
+X_WIN_LOW = -0.5
+X_BIT_B_LOW = MIDDLE["bit_b"] - 0.6
 
 
-# column positions of the right half (half_n); the left half (half_p) is its mirror image
-LO = ((1.0, 0.3), (0.15, 1.0))
-STACK = ((0.6, 0.13), (0.6, 0.13))
-FEEDBACK = ((0.6, 0.13), (0.15, 0.3))
-CLOCKED = ((0.5, 0.13), (0.2, 0.13))
-SET = ((0.4, 0.13), (0.8, 0.13))
-strip_centres = sorted(polygon.bbox().center().x for polygon in merged(variant("nmos", 0.6, 0.13), METAL1).each())
-PITCH = (strip_centres[1] - strip_centres[0]) * layout.dbu
-
-X_LO = CENTRE_GAP / 2 + half_width("pmos", 0.15, 1.0)
-X_EV1 = X_LO + max(step(LO, (STACK[0], None)), step(LO, STACK) - PITCH)
-X_EV2, X_EV3 = X_EV1 + PITCH, X_EV1 + 2 * PITCH
-X_FB = X_EV3 + step(STACK, FEEDBACK)
-X_CLK = X_FB + step(FEEDBACK, CLOCKED)
-X_SET = X_CLK + step(CLOCKED, SET)
+def cross(x, y_lower, y_upper):
+    """Metal3 from a level of the lower row to one of the upper row (each in its own frame)."""
+    vline(lower, METAL3, x, y_lower, Y_MIRROR - y_upper)
 
 
-def half(side):
-    """Low-threshold inverter and capture of one decision. side = -1 draws half_p, +1 half_n."""
-    def at(x):
-        return side * x
-
-    lo_n = nmos(1.0, 0.3, at(X_LO), side)
-    lo_p = pmos(0.15, 1.0, at(X_LO), side)
-    ev1, ev2, ev3 = (nmos(0.6, 0.13, at(x), side) for x in (X_EV1, X_EV2, X_EV3))
-    fb_p1 = pmos(0.6, 0.13, at(X_EV2), side)
-    fb_p2 = pmos(0.6, 0.13, at(X_EV3), side)
-    fb_n1 = nmos(0.6, 0.13, at(X_FB), side)
-    fb_pw = pmos(0.15, 0.3, at(X_FB), side)
-    fb_n2 = nmos(0.5, 0.13, at(X_CLK), side)
-    pre = pmos(0.2, 0.13, at(X_CLK), side)
-    set_n = nmos(0.4, 0.13, at(X_SET), side)
-    set_p = pmos(0.8, 0.13, at(X_SET), side)
-
-    to_vss(lo_n.outer, ev3.outer, fb_n2.outer, set_n.inner)
-    to_vdd(lo_p.outer, fb_p1.inner, fb_pw.outer, pre.outer, set_p.inner)
-
-    # lo: the Metal1 jog on level 1 leaves the crossing to the narrower PMOS strip
-    strip_to(lo_n.inner, LEVEL[1] + 0.08)
-    strip_to(lo_p.inner, LEVEL[1] - 0.08)
-    rect(METAL1, min(lo_n.inner.left, lo_p.inner.left), LEVEL[1] - 0.08, max(lo_n.inner.right, lo_p.inner.right), LEVEL[1] + 0.08)
-
-    # out on level 1. The lo contact sits at the outer edge of its gate to leave
-    # room for the crossing, and ev1's is moved off the set_b strip beside it.
-    shared_gate(lo_n, lo_p)
-    x_lo = lo_n.gate.right + 0.11 if side > 0 else lo_n.gate.left - 0.11
-    contact(x_lo, LEVEL[1])
-    via(x_lo, LEVEL[1])
-    poly_line(ev1, LEVEL[1])
-    x_ev1 = clear_of(ev1.inner, side)
-    contact(x_ev1, LEVEL[1])
-    via(x_ev1, LEVEL[1])
-    track(1, x_lo, x_ev1)
-
-    # clear on level 3
-    poly_line(ev2, LEVEL[3])
-    contact(at(X_EV2), LEVEL[3])
-    via(at(X_EV2), LEVEL[3])
-
-    # dlb on level 4
-    shared_gate(ev3, fb_p2)
-    contact(at(X_EV3), LEVEL[4])
-    via(at(X_EV3), LEVEL[4])
-
-    # set on level 5: fb_p1 alone, fb_n1 with fb_pw, and the inverter's output
-    poly_line(fb_p1, LEVEL[5])
-    contact(at(X_EV2), LEVEL[5])
-    via(at(X_EV2), LEVEL[5])
-    shared_gate(fb_n1, fb_pw)
-    contact(clear_of(fb_n1.inner, side), LEVEL[5])
-    via(clear_of(fb_n1.inner, side), LEVEL[5])
-    join(set_n.outer, set_p.outer)
-    via(centre(set_n.outer), LEVEL[5])
-    track(5, at(X_EV2), centre(set_n.outer))
-
-    # clkr on level 6
-    shared_gate(fb_n2, pre)
-    contact(at(X_CLK), LEVEL[6])
-    via(at(X_CLK), LEVEL[6])
-
-    # set_b on level 7, in Metal1, ending on the set inverter's gate
-    for strip in (ev1.inner, fb_n1.inner):
-        strip_to(strip, LEVEL[7] + 0.1)
-    for strip in (fb_p2.outer, fb_pw.inner, pre.inner):
-        strip_to(strip, LEVEL[7] - 0.1)
-    shared_gate(set_n, set_p)
-    line_to_gate(ev1.inner, set_n.outer, LEVEL[7])
-
-    # fbn
-    rect(METAL1, centre(fb_n1.outer), NMOS_BOTTOM + 0.1, centre(fb_n2.inner), NMOS_BOTTOM + 0.4)
-    return lo_p, set_n
+def jog(lane, x_lower, x_upper, y_lower, y_upper):
+    """A crossing from x_lower below, along a lane, to x_upper above."""
+    y = LANES[lane]
+    vline(lower, METAL3, x_lower, y_lower, y)
+    via2(lower, x_lower, y)
+    hline(lower, METAL2, y, x_lower, x_upper, 0.1)
+    via2(lower, x_upper, y)
+    cross(x_upper, y, y_upper)
 
 
-left_lo, left_set = half(-1)
-right_lo, right_set = half(+1)
+CB_LEVEL = top_row.level(top_row.plan["cb"])
+C_END = top_row.p_bottom + 0.15
+LEVEL_5 = top_row.level(5)
+jog(1, X_CAPTURE_IN[0], X_CP, VDD_BOTTOM, C_END)
+jog(2, X_CAPTURE_IN[1], X_CPB, VDD_BOTTOM, CB_LEVEL)
+jog(1, X_CAPTURE_IN[2], X_CN, VDD_BOTTOM, C_END)
+jog(2, X_CAPTURE_IN[3], X_CNB, VDD_BOTTOM, CB_LEVEL)
+jog(0, X_WIN_LOW, X_WIN, Y_WIN, LEVEL_5)
+via2(lower, X_WIN_LOW, Y_WIN)
+jog(0, X_RDY_B_LOW, X_RDY_B, N_TOP - 0.15, LEVEL_5)
+path(lower, METAL3, [(MIDDLE["bit_b"], N_TOP - 0.3), (MIDDLE["bit_b"], Y_LDG), (X_BIT_B_LOW, Y_LDG)], 0.115)
+jog(2, X_BIT_B_LOW, X_BIT_B, Y_LDG, LEVEL_5)
+cross(X_ARM, Y_PARM, LEVEL_5)
+via2(lower, X_ARM, Y_PARM)
 
-# plo and nlo cross at the centre line. Both run on level 3 over the out tracks,
-# so that outp and outn see the same coupling; only plo takes level 2 to get past.
-left_tap, right_tap = centre(left_lo.inner), centre(right_lo.inner)
-X_JOG = right_tap + 0.55
-via(left_tap, LEVEL[2])
-track(2, left_tap, X_JOG)
-via(X_JOG, LEVEL[2])
-via(X_JOG, LEVEL[3])
-rect(METAL1, X_JOG - 0.105, LEVEL[2], X_JOG + 0.105, LEVEL[3])
-track(3, X_JOG, X_EV2)
-via(right_tap, LEVEL[3])
-track(3, -X_EV2, right_tap)
+# rails, body ties, NWell over both PMOS rows and pSD over each
+LEFT = min(-X_CAP - CAPTURE["edge"], CONDP.disp.x) - 0.1
+RIGHT = max(X_CAP + CAPTURE["edge"], CONDN.disp.x) + 0.1
+Y_TOP = Y_MIRROR
+for y in (0.0, Y_TOP - VSS_TOP):
+    ptap = variant("ptap1", w=f"{RIGHT - LEFT:.3f}u", l=f"{VSS_TOP}u")
+    top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(pya.DVector(LEFT, y))))
+    top.shapes(METAL1).insert(pya.DBox(LEFT, y, RIGHT, y + VSS_TOP))
+ntap = variant("ntap1", w=f"{RIGHT - LEFT:.3f}u", l=f"{RAIL}u")
+top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(pya.DVector(LEFT, VDD_BOTTOM))))
+top.shapes(METAL1).insert(pya.DBox(LEFT, VDD_BOTTOM, RIGHT, VDD_BOTTOM + RAIL))
+well_bottom = P_BOTTOM - 0.31
+well_top = Y_MIRROR - (top_row.p_bottom - 0.31)
+top.shapes(NWELL).insert(pya.DBox(LEFT - 0.21, well_bottom, RIGHT + 0.21, well_top))
+edge = X_CAP + CAPTURE["edge"]
+lower.rect(PSD, -edge - 0.18, P_BOTTOM - 0.3, edge + 0.18, VDD_BOTTOM - 0.1)
+edge = CONDN.disp.x
+upper.rect(PSD, -edge - 0.18, top_row.p_bottom - 0.3, edge + 0.18, top_row.vdd_bottom - 0.1)
 
-# outp and outn rise from the bottom edge, between their two gate contacts
-X_OUT = X_EV1 - 0.5
-for x in (-X_OUT, X_OUT):
-    drop(x, 0.1, LEVEL[1])
-
-# clock buffers at the left end: clkb, clkr, dlb
-buffers, x, previous = {}, -X_SET, SET
-for name, wn, wp in (("dlb", 0.4, 0.8), ("clkr", 0.2, 0.4), ("clkb", 0.15, 0.3)):
-    column = ((wn, 0.13), (wp, 0.13))
-    x, previous = x - step(previous, column), column
-    n, p = nmos(wn, 0.13, x, -1), pmos(wp, 0.13, x, -1)
-    to_vss(n.outer)
-    to_vdd(p.outer)
-    buffers[name] = join(n.inner, p.inner)
-    shared_gate(n, p)
-
-TOP_EDGE = VDD_TOP + 0.24
-pins = {}
-for pin, name in (("dl", "dlb"), ("clkc", "clkb")):
-    pins[pin] = x = clear_of(buffers[name], -1)
-    contact(x, LEVEL[7])
-    via(x, LEVEL[7], "v")
-    drop(x, LEVEL[7], TOP_EDGE - 0.1)
-
-# clkb to the clkr inverter in Metal1 on level 5
-line_to_gate(buffers["clkb"], buffers["clkr"], LEVEL[5])
-
-# dlb and clkr run on past their last contacts to the outer end of half_n, so
-# that the set tracks of the two captures, between them on level 5, see the
-# same coupling
-X_HALF_END = X_SET + 0.4
-x_dlb_out = centre(buffers["dlb"])
-via(x_dlb_out, LEVEL[4])
-track(4, x_dlb_out, X_HALF_END)
-x_clkr_out = centre(buffers["clkr"])
-via(x_clkr_out, LEVEL[6])
-track(6, x_clkr_out, X_HALF_END)
-
-# ready and decision at the right end: dummy, NOR of setn and setp, rdy, bit_b, bit
-DUMMY = ((0.15, 0.13), (0.3, 0.13))
-NOR = ((0.3, 0.13), (0.6, 0.13))
-DRIVER = ((0.25, 0.13), (0.5, 0.13))
-X_DUMMY = X_SET + step(SET, DUMMY)
-X_NOR_N = X_DUMMY + step(DUMMY, NOR)
-X_NOR_P = X_NOR_N + PITCH
-X_RDY = X_NOR_P + step(NOR, DRIVER)
-X_BIT_B = X_RDY + step(DRIVER, DUMMY)
-X_BIT = X_BIT_B + step(DUMMY, DRIVER)
-
-dummy_n, dummy_p = nmos(0.15, 0.13, X_DUMMY), pmos(0.3, 0.13, X_DUMMY)
-to_vss(dummy_n.inner, dummy_n.outer)
-to_vdd(dummy_p.inner, dummy_p.outer)
-shared_gate(dummy_n, dummy_p)
-contact(X_DUMMY, LEVEL[4])
-via(X_DUMMY, LEVEL[4], "v")
-
-rdy_n2, rdy_n1 = nmos(0.3, 0.13, X_NOR_N), nmos(0.3, 0.13, X_NOR_P)
-rdy_p2, rdy_p1 = pmos(0.6, 0.13, X_NOR_N), pmos(0.6, 0.13, X_NOR_P)
-to_vss(rdy_n2.inner, rdy_n1.outer)
-to_vdd(rdy_p1.outer)
-shared_gate(rdy_n2, rdy_p2)
-shared_gate(rdy_n1, rdy_p1)
-x_setn, x_setp = clear_of(rdy_n2.outer, -1), clear_of(rdy_n1.inner, +1)
-contact(x_setn, LEVEL[4])
-via(x_setn, LEVEL[4], "v")
-contact(x_setp, LEVEL[5])
-via(x_setp, LEVEL[5], "v")
-
-# rdy_b in Metal1 on level 7
-strip_to(rdy_n2.outer, LEVEL[7] + 0.1)
-strip_to(rdy_p2.inner, LEVEL[7] - 0.1)
-rdo_n, rdo_p = nmos(0.25, 0.13, X_RDY), pmos(0.5, 0.13, X_RDY)
-to_vss(rdo_n.inner)
-to_vdd(rdo_p.inner)
-rdy_out = join(rdo_n.outer, rdo_p.outer)
-shared_gate(rdo_n, rdo_p)
-line_to_gate(rdy_p2.inner, rdy_out, LEVEL[7])
-
-bit_b_n, bit_b_p = nmos(0.15, 0.13, X_BIT_B), pmos(0.3, 0.13, X_BIT_B)
-to_vss(bit_b_n.inner)
-to_vdd(bit_b_p.inner)
-bit_b_out = join(bit_b_n.outer, bit_b_p.outer)
-shared_gate(bit_b_n, bit_b_p)
-x_bit_b = clear_of(bit_b_out, -1)
-contact(x_bit_b, LEVEL[5])
-via(x_bit_b, LEVEL[5], "v")
-
-bio_n, bio_p = nmos(0.25, 0.13, X_BIT), pmos(0.5, 0.13, X_BIT)
-to_vss(bio_n.inner)
-to_vdd(bio_p.inner)
-bit_out = join(bio_n.outer, bio_p.outer)
-shared_gate(bio_n, bio_p)
-line_to_gate(bit_b_out, bit_out, LEVEL[3])
-
-# setp and setn leave their inverters over the PMOS and drop to their gates
-setp_x, setn_x = centre(left_set.outer), centre(right_set.outer)
-via(setp_x, OVER_PMOS[2])
-via(setn_x, OVER_PMOS[1])
-track(OVER_PMOS[2], setp_x, x_bit_b)
-track(OVER_PMOS[1], setn_x, x_setn)
-for x in (x_setp, x_bit_b):
-    drop(x, LEVEL[5], OVER_PMOS[2])
-for x in (X_DUMMY, x_setn):
-    drop(x, LEVEL[4], OVER_PMOS[1])
-
-# body ties, rails, NWell and one pSD over the PMOS row
-left = min(device.activ.left for device in nmos_devices + pmos_devices)
-right = max(device.activ.right for device in nmos_devices + pmos_devices)
-EAST_EDGE = right + 0.31
-ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{right - left + 0.2:.3f}u", "l": f"{VSS_TOP}u"})
-top.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(pya.DVector(left - 0.1, 0))))
-ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{right - left + 0.14:.3f}u", "l": f"{VDD_TOP - VDD_BOTTOM:.2f}u"})
-top.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(pya.DVector(left - 0.07, VDD_BOTTOM))))
-rect(METAL1, left - 0.1, 0, right + 0.1, VSS_TOP)
-rect(METAL1, left - 0.07, VDD_BOTTOM, right + 0.07, VDD_TOP)
-rect(NWELL, left - 0.31, PMOS_BOTTOM - 0.31, right + 0.31, TOP_EDGE)
-pmos_top = max(device.activ.top for device in pmos_devices)
-rect(PSD, min(device.activ.left for device in pmos_devices) - 0.18, PMOS_BOTTOM - 0.3,
-     max(device.activ.right for device in pmos_devices) + 0.18, pmos_top + 0.3)
-
-# rdy and bit leave at the east edge
-x_rdy_out, x_bit_out = centre(rdy_out), centre(bit_out)
-via(x_rdy_out, LEVEL[1])
-rect(METAL2, x_rdy_out - 0.145, LEVEL[1] - 0.1, EAST_EDGE, LEVEL[1] + 0.1)
-via(x_bit_out, LEVEL[2])
-rect(METAL2, x_bit_out - 0.6, LEVEL[2] - 0.1, EAST_EDGE, LEVEL[2] + 0.1)
+# vss rails joined at both ends
+for x in (LEFT + 0.25, RIGHT - 0.25):
+    top.shapes(METAL2).insert(pya.DBox(x - 0.15, 0.05, x + 0.15, Y_TOP - 0.05))
+    for y in (VSS_TOP / 2, Y_TOP - VSS_TOP / 2):
+        top.shapes(VIA1).insert(pya.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
 
 
-def label(text, layer, x, y):
-    top.shapes(layout.layer(layer, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+# ports, with a short Metal2 run where one ends on a single contact or via
+def port(text, canvas, net, x, length=0.0):
+    y = canvas.row.level(canvas.row.plan[net])
+    if length:
+        canvas.rect(METAL2, x, y - 0.1, x + length, y + 0.1)
+    point = canvas.trans * pya.DPoint(x + length / 2, y)
+    top.shapes(layout.layer(10, 25)).insert(pya.DText(text, pya.DTrans(point.to_v())))
 
 
-label("outp", 10, -X_OUT, 0.2)
-label("outn", 10, X_OUT, 0.2)
-label("dl", 10, pins["dl"], TOP_EDGE - 0.2)
-label("clkc", 10, pins["clkc"], TOP_EDGE - 0.2)
-label("rdy", 10, EAST_EDGE - 0.1, LEVEL[1])
-label("bit", 10, EAST_EDGE - 0.1, LEVEL[2])
-label("vdd", 8, right - 0.3, (VDD_BOTTOM + VDD_TOP) / 2)
-label("vss", 8, right - 0.3, VSS_TOP / 2)
+port("outp", upper, "out", (CONDP * pya.DPoint(X_OUT, 0)).x)
+port("outn", upper, "out", (CONDN * pya.DPoint(X_OUT, 0)).x)
+port("dl", upper, "dl", X_DL, -0.7)
+port("clkc", upper, "clkc", X_CLKC, -0.7)
+port("rdy", upper, "rdy", X_RDY, -0.7)
+port("bit", upper, "bit", X_BIT, 0.7)
+for text, y in (("vss", VSS_TOP / 2), ("vdd", VDD_BOTTOM + RAIL / 2)):
+    top.shapes(layout.layer(8, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(RIGHT - 1.0, y))))
 
 layout.write(out)
 box = top.dbbox()

@@ -1,5 +1,5 @@
-* deadline: copy of the second stage on the preamp outputs, latch-like chain to DL, slow tail to DONE
-.subckt deadline prep pren clkc dl done vdd vss
+* deadline: copy of the second stage on the preamp outputs, latch-like chain to DL
+.subckt deadline prep pren clkc dl vdd vss
 
 * clock buffers
 xclkb_n clkb clkc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -32,28 +32,15 @@ xen_r en clke vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xen_load vss en vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * chain to DL, an odd number of inversions from start so that DL is low in reset
+* One stage here and the detector's three window stages make the latch-like delay. The
+* detector's boundary lies 5 to 7 latch tau after DL, so the chain that once held seven stages
+* here keeps one (three left 0.05 to 0.09 mV resolving at ss_cold on the schematic).
 x1 en s1 vdd vss deadline_stage
-x2 s1 s2 vdd vss deadline_stage
-x3 s2 s3 vdd vss deadline_stage
-x4 s3 s4 vdd vss deadline_stage
-x5 s4 s5 vdd vss deadline_stage
-x6 s5 s6 vdd vss deadline_stage
-x7 s6 s7 vdd vss deadline_stage
 
-* DL driver: its width trims the placement in steps of a few ps. On the extracted cells 0.4 um
-* left up to 1.9 mV resolving at ss_cold; 0.3 um gives 0.17 to 1.48 mV over corners and samples.
-xdl_n dl s7 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdl_p dl s7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* DL driver: its width trims the placement in steps of a few ps.
+xdl_n dl s1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdl_p dl s1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* slow tail to DONE, entered through a small inverter to keep DL light
-xd0_n d0 dl vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd0_p d0 dl vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd1_n d1 d0 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd1_p d1 d0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xd2_n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xd2_p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdone_n done d2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdone_p done d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends deadline
 
 * one chain stage: an inverter loaded like a latch node

@@ -1,64 +1,143 @@
-* detector: skewed ready gates on the latch outputs, captured on DL
+* detector: ready and decision steered into regenerating latches in a window after DL, held until the next evaluation
 .subckt detector outp outn dl clkc rdy bit vdd vss
 
-* clock buffers
+* DL buffer
 xdlb_n dlb dl vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xdlb_p dlb dl vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xclkb_n clkb clkc vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xclkb_p clkb clkc vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xclkr_n clkr clkb vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xclkr_p clkr clkb vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* window: from dlb's fall to the end of three latch-like stages
+* The stages slow down with the latch over the corners, so the boundary tracks its tau.
+xw1 dlb w1 vdd vss detector_stage
+xw2 w1 w2 vdd vss detector_stage
+xw3 w2 w3 vdd vss detector_stage
+xwin_p1 win1 dlb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xwin_p2 win w3 win1 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xwin_n1 win dlb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwin_n2 win w3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* clear, low while clkc is high and DL has not come
+xclr_n1 clrb clkc clr1 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xclr_n2 clr1 dlb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xclr_p1 clrb clkc vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclr_p2 clrb dlb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* arm: the latches' tails, set as w2 falls, one stage before the window closes, and held
+* until the clear
+* Only the clear resets it, so neither clkc's fall nor DL's fall reaches the captures.
+xarm_p1 arm w2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xarm_p2 arm armb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xarm_n1 arm w2 arm1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xarm_n2 arm1 armb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xarmb_p1 armb clrb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xarmb_p2 armb arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xarmb_n1 armb clrb armb1 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xarmb_n2 armb1 arm vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * low-threshold inverters, high only while an output is clearly low
-* Both outputs sit near vdd/2 at the latch's metastable point, where these
-* are already low, so neither side can be captured there. The L = 0.3 um NMOS
-* has the lower threshold and the long PMOS is weak, which puts the switching
-* point at 0.35 V at tt and between 0.29 and 0.41 V at the corners.
+* Both outputs sit near vdd/2 at the latch's metastable point, where these are already low,
+* so neither condition holds there. The L = 0.3 um NMOS and the long PMOS put the switching
+* point near 0.35 V.
 xplo_n plo outp vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xplo_p plo outp vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnlo_n nlo outn vss vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnlo_p nlo outn vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* one capture for each decision: outp high with outn clearly low, and the reverse
-xcapp outp nlo dlb clkr setp vdd vss detector_capture
-xcapn outn plo dlb clkr setn vdd vss detector_capture
+* conditions: an output high with the other clearly low, in both polarities
+xcp_n1 cpb outp cp1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcp_n2 cp1 nlo vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcp_p1 cpb outp vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcp_p2 cpb nlo vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcpo_n cp cpb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcpo_p cp cpb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xcn_n1 cnb outn cn1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcn_n2 cn1 plo vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcn_p1 cnb outn vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcn_p2 cnb plo vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcno_n cn cnb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcno_p cn cnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* ready
-xrdy_n1 rdy_b setp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrdy_n2 rdy_b setn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrdy_p1 rdm setp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrdy_p2 rdy_b setn rdm vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrdo_n rdy rdy_b vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xrdo_p rdy rdy_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* one capture a side; its set output rises when its condition held in the window
+xcapp cp cpb win arm setp vdd vss detector_capture
+xcapn cn cnb win arm setn vdd vss detector_capture
 
-* decision, with a dummy gate on setn to load both captures alike
-xbit_n bit_b setp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbit_p bit_b setp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xbio_n bit bit_b vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xbio_p bit bit_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the clear, high while clkc is high and DL has not come
+xclri_n clr clrb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclri_p clr clrb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ready: either capture set, and not in the clear
+* The clear takes rdy and bit low three gates after clkc rises, before the latches have emptied.
+xrdb_n1 rdy_b setp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdb_n2 rdy_b setn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdb_p1 rdb1 setp vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrdb_p2 rdy_b setn rdb1 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrdy_n1 rdy rdy_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdy_n2 rdy clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrdy_p1 rdy1 rdy_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrdy_p2 rdy clr rdy1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* decision: the p side's capture set, and not in the clear; a dummy gate on setn
+xbib_n bit_b setp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbib_p bit_b setp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdmy_n vss setn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xdmy_p vdd setn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbit_n1 bit bit_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbit_n2 bit clr vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbit_p1 bit1 bit_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbit_p2 bit clr bit1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends detector
 
-* capture of one decision: set_b is precharged while clkr is low, pulled low
-* while out and clear are high and DL is low, and held while DL is high
-.subckt detector_capture out clear dlb clkr set vdd vss
-xev1 set_b out ev1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xev2 ev1 clear ev2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xev3 ev2 dlb vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpre set_b clkr vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xset_n set set_b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xset_p set set_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* capture of one condition: the condition steers a loaded pair while the window is open, and
+* a cross-coupled pair on its own tail regenerates from there and holds until arm falls
+.subckt detector_capture in inb win arm set vdd vss
 
-* hold loop
-* Its pull-up is strong only while DL is high, so the stack sets set_b without
-* a fight, and a weak one covers leakage before that. The foot of its
-* pull-down is clocked so that the precharge does not fight it. Only set
-* drives anything outside the loop (the ready gate and one small inverter),
-* which keeps the loop fast when DL closes on a half-set node.
-xfb_pw set_b set vdd vdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfb_p1 fbp set vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xfb_p2 set_b dlb fbp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xfb_n1 set_b set fbn vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xfb_n2 fbn clkr vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* steering pair on the window's tail
+* Both polarities of the condition drive it, so an absent condition pulls b as hard as a
+* present one pulls a, far above the pair's own offset.
+xin_a a in sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xin_b b inb sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xin_t sa win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* cross pair and tail
+* Minimum-length NMOS: the loads keep the common mode at 0.75 to 0.9 V while the pair
+* regenerates, well above its threshold at ss and -40 C, so the short device is the fastest.
+* On a 0.7 um tail 1.5 um gave 38 ps at ss_cold, 1.2 um on 0.6 um gave 40 ps (schematic).
+xcr_a a b t vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xcr_b b a t vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtail t arm vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+
+* loads, on until either node is clearly low, then weak cross keepers alone
+* The loads hold the common mode up, so the pair never sits with both nodes near 0.5 V, where
+* at ss and -40 C neither an NMOS nor a PMOS conducts. Off once split, the latch holds
+* with no current until the clear.
+xld_a a ldg vdd vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xld_b b ldg vdd vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xkp_a a b vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xkp_b b a vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* precharge, wide enough that the clear empties the low node 0.1 ns after arm falls
+xpc_a a arm vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xpc_b b arm vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* split gate: ldg = nand(a, b) with a low threshold
+xlg_n1 ldg a lg1 vss sg13_lv_nmos w=0.2u l=0.3u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xlg_n2 lg1 b vss vss sg13_lv_nmos w=0.2u l=0.3u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xlg_p1 ldg a vdd vdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlg_p2 ldg b vdd vdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* set: a clearly low, from an inverter beside the latch with the same threshold, so that a and
+* b carry no wire beyond the capture; the same inverter unloaded on b
+* A capture still at its common mode (0.75 to 0.9 V) reads as not set. On the first drawn
+* detector a and b ran to the output gates in the middle of the cell and carried 8 fF of wire
+* each, which took tau_c from 39 to 65 ps at ss_cold.
+xset_n set a vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xset_p set a vdd vdd sg13_lv_pmos w=0.2u l=0.3u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xsdb_n unset b vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsdb_p unset b vdd vdd sg13_lv_pmos w=0.2u l=0.3u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 .ends detector_capture
+
+* window stage: an inverter loaded like a latch node
+.subckt detector_stage in out vdd vss
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp out in vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xloadn vss out vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xloadp vdd out vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends detector_stage
