@@ -25,6 +25,11 @@ frames untouched), the convert bench (about 40, its 50 ps step kept) and the mod
 block runs at each corner and sample are where the rest must come from. ci-budget stays in
 signoff/pending.
 
+The CI run on record for 64cc6b3 (the project's CI machine) took 2919 s of wall time and
+failed: its drawn detector left the residue resolving by DL at the search's floor at tt and
+the converter 64 LSB off at ss_cold. Its CPU time was not reported. The detector, deadline and
+DONE path changed after it (doc/failures.rst, "Capture that regenerates").
+
 How a figure was measured
 -------------------------
 

@@ -52,14 +52,96 @@ ss_cold unless a note says otherwise.
    Twelve sizings at ss_cold (cross pair 0.5 to 2 um, loads 0.3 to 1 um, tail 1.5 to
    4 um) gave 53 to 109 ps, or left runs unsettled with the larger pairs.
 
-No capture of these meets the mean time of 1000 years, which needs about 38 of the capture's
-time constants between the boundary and the start of the register's setup window, more where
-the boundary lies after DL. The fifth attempt would need DONE about 2.5 ns after DL at
-ss_cold, which with the MSB's late DL (1.7 ns) puts it past CLKC's fall at 4.17 ns; the
-DAC's NMOS side then needs 3.1 ns, and the routed logic about 1 ns, before the next CLKC. So
-the capture must also get faster (about 35 ps at ss_cold), or CLKC stay high longer with the
-capture held until DL falls, before the row can be met. Until then the rows capture_mtbf and
-capture_mtbf_mismatch stand in signoff/pending.
+None of these meets the mean time of 1000 years, which needs about 38 of the capture's time
+constants between the boundary and the start of the register's setup window, more where the
+boundary lies after DL. The fifth attempt would have needed DONE about 2.5 ns after DL at
+ss_cold, past CLKC's fall, where the plan reset the capture. So the decision cycle was
+re-timed (design review R23): the capture holds until the next evaluation clears it, and the
+logic makes DONE from CLKC's fall, which leaves the capture 3 ns or more.
+
+Why the fifth attempt's unready runs on the n side hung at tt was not found. Its netlist was
+not kept, so it could not be run again. A variant of the new capture below with a
+single-ended input (the condition on one side, a half-width device held on as the reference
+on the other, as in the fifth attempt) settled on both sides at tt and ss_cold with 29 to
+40 ps, so the reference alone does not explain it. The new capture is built so that no state
+without gain exists: both polarities of the condition steer it, the two nodes carry the same
+loads, and its loads stay on until either node is clearly low, well below the common mode
+the loads hold.
+
+6. The capture at the new timing (spice/detector.spice), built on the detector alone with
+   the latch outputs as 80 ps ramps (build/exp, not committed), then with the capture bench
+   on the schematic. Each capture is a current-mode latch: the condition and its complement
+   steer a pair on a tail switched by a window, minimum-length cross NMOS on their own tail,
+   PMOS loads on until a low-threshold NAND of the two nodes sees one of them clearly low,
+   and weak cross PMOS that hold the result with no current. These failed on the way:
+
+   - Its first cut drew 490 fJ a decision at tt, six times today's detector. A 1 um tail and
+     loads left on for about 0.5 ns, because the inverter that saw a node low had a
+     0.15/1 um PMOS and took 0.3 ns. Fix: a NAND of the two nodes with L = 0.3 um NMOS turns
+     the loads off, and a 0.7 um tail; about 170 fJ a decision, of which the clear, the
+     window and the output gates take two thirds.
+   - With the tails on from DL, while the window still steered the pair, the boundary moved
+     by 180 ps at ss_cold for small changes of the gates' widths, because regeneration and
+     steering overlapped. Fix: the window steers the loaded pair first and the tails come on
+     one stage before it closes (arm set from w2), and the boundary then moved by 5 ps over
+     the same changes.
+   - A window of one stage never opened at ss_cold (it peaked at 0.14 V), and the capture
+     decided on its own asymmetry: a steering device whose gate is high joins its node to
+     the floating common source, which slows that node. Three stages into a NOR opened it,
+     but see the next item.
+   - The clear took 0.85 ns at ss_cold (a NOR latch and a 0.15 um precharge), where DL comes
+     0.56 to 0.69 ns after CLKC at full scale, so rdy was still high at the next DL. Fix: a
+     NAND latch reset straight from the clear gate, a 0.8 um precharge, and rdy and bit gated
+     by the clear itself: 0.28 ns at ss_cold on the detector alone.
+   - The three-stage window put the boundary 5 to 7 latch time constants after DL, where
+     today's lay 3 before it, so with seven deadline stages the residue resolving by DL was
+     about 0.1 uV at ss_cold, and 0.05 to 0.09 mV with three. Drawn, each stage's wire added
+     40 to 50 ps at ss_cold, and the CI run of the drawn cell gave 0.05 mV (the bench's
+     floor) at tt. Fix: the steering tail is two NMOS in series, one on DL and one on w1,
+     the output of a single stage on DL, so the window is DL's rise to w1's fall and needs
+     no gate of its own that could fail to open; the arm comes from w1. The boundary is then
+     77, 39 and 28 ps after DL at ss_cold, tt and ff_hot, about 1.5 latch time constants
+     (schematic, latch outputs as ramps).
+   - In the first drawing of that cell the plo and nlo lines ran side by side for 5 fF, and
+     a and b carried 8.2 fF of wire each to output gates in the middle of the cell, which
+     took tau_c from 39 to 65 ps at ss_cold. Fix: the set inverters sit beside each capture
+     (a and b now carry about 2 fF), and plo and nlo are kept apart (0.25 fF).
+   - Drawn, the one-stage window's w1 carried 5.7 fF of wire under the captures' tails, and
+     DL 5.1 fF, which put the boundary 5.7 latch time constants after DL at ss_cold and the
+     residue resolving by DL at 0.05 to 0.13 mV at every corner (placement and capture
+     benches, extracted; 0.05 mV is the placement search's floor). On the extracted netlist
+     edited by hand, the deadline's DL driver at 0.6 um in place of 0.3 um gave 1.0 to
+     1.5 mV at tt, too close to the top of the window, and the stage's NMOS at 1 um with its
+     dummy loads removed as well left the window shut (wrong levels at tt and ss_cold). Fix:
+     the stage's NMOS at 1 um, its loads kept: 0.19 to 0.89 mV over the corners, the
+     boundary 4.0 to 4.5 latch time constants after DL.
+   - With that cell, the first whole sign-off run on the working tree (signoff run
+     signoff/barmeta.toml, 2026-12-26) met every nominal row, but its mismatch samples did
+     not: at tt sample 2 the metastability bench's code was 255 at trip + 1 LSB (127 LSB
+     off), with every decision after the MSB ready and 1; at ss_cold three of ten
+     placement samples resolved nothing below 3 mV, and the capture bench stopped in seven
+     of ten samples (a 2 mV decision not ready, or a decision 1 ns after DL still
+     captured). Cause: the window moved a node by only 10 to 20 mV against the loads, less
+     than the capture's own mismatch, so when the window ended the cross pair decided on
+     its offset, and an absent condition could set a capture: rdy high with a wrong bit.
+     The detector alone on the recorded latch edges (build/exp, not committed) set on an
+     absent condition in 7 of 20 draws at ss_cold. Fix: the steering pair at 0.6 um, its
+     tail at 2 um and the loads at 0.2 um. That left one miss in 60 draws at ss_cold (a
+     condition present through the window, lost): the precharge, on until arm rises, pulled
+     the steered node back in the 0.1 ns between the window's close and arm, so the
+     precharge is 0.4 um in place of 0.8 um: none of 60 draws (30 seeds, a decision 0.3 ns
+     earlier and 1 ns later than recorded) then failed at ss_cold, tt or ff_hot, on the
+     drawn cell extracted. The
+     stronger steering moves the boundary later, so the window stage's NMOS went to 1.2 um
+     and the deadline's DL driver to 0.35 um (0.3 um left 0.05 to 0.13 mV at tt, 0.4 um 1.0
+     to 1.7 mV at ff_hot, on extracted netlists edited to each width). The lighter loads
+     took tau_c at ss_cold from 41 to 47 ps, and the mean time there to 10^3.5 years with
+     sg13g2_dlygate4sd2_1, so DONE's delay cell is sg13g2_dlygate4sd3_1 again (0.30 ns
+     later at the slow corner), which the DAC's margin at 55% duty can give.
+
+   On the schematic it regenerates with 39, 31 and 26 ps at ss_cold, tt and ff_hot, and the
+   mean time at 45% clock duty is 10^14.8, 10^30 and 10^41 years (capture bench, nominal).
+   The figures drawn and extracted are in the datasheet.
 
 Comparator over the common-mode range
 -------------------------------------
@@ -265,6 +347,46 @@ Fix: its gate follows the boost capacitor's bottom plate in tracking.
 
 **The gate-discharge cascode floated to about 0.5 V in tracking,** which put 1.6 V across it.
 Fix: its source is held at vdd in tracking.
+
+DAC settling in the second half-cycle
+-------------------------------------
+
+With DONE made from CLKC's fall, the switch lines move 1.22 ns after that fall at ss_cold
+(``liberty.switch_delay``), and at 55% duty CLKC falls at 4.58 ns. The slowest step must be
+within 0.25 LSB (1.76 mV) of its final value 0.5 ns before the next CLKC, so it gets about
+2.0 ns from the switch line's edge. All figures here are from the dac_settle fixture
+(schematic sampler and CDAC, extracted comparator), run by hand while sizing
+(build/dac_helper, not committed) and as ``signoff sim signoff/barmeta.toml dac_settle
+--corner C`` for the result.
+
+**The MSB-1 step took 2.94 ns at ss_cold** (2.41 ns at tt, 2.01 ns at ff_hot), which left
+-0.40 ns before the next CLKC at 55% duty. The step pulls the bottom plates still at VREF
+down by up to 0.47 V through the array. Their PMOS drivers, with only VREF (0.9 V) of gate
+drive, pull them back, and the charge comes through the 50 ohm source into 8 pF of
+decoupling. VREF sagged 43 mV and came back with about 0.65 ns, and the n side's top plate,
+whose bottom plates all sit at VREF, followed it. The 4 pF a side from the earlier fix for
+a slow VREF mode (above) set the tail. These were tried at ss_cold, the top plate of the
+switching side in each case:
+
+- Decoupling of 2, 1, 0.5 and 0 pF a side: 2.57, 2.42, 2.36 and 2.31 ns. Without it VREF
+  sags 61 mV and follows the PMOS drivers, which recover with about 0.35 ns.
+- Every PMOS driver and its buffer 1.5 and 2 times wider, with no decoupling: 1.83 and
+  1.59 ns. With the 4 pF kept, doubling the PMOS alone gave 2.61 ns (design review R23).
+- Bit 6's buffer doubled with the rest: its input grows from 9 to 18 fF, where the switch
+  delay from the Liberty assumes 10 fF on the register's output. With it kept, 1.70 ns, and
+  with bit 6's PMOS kept as well, 1.59 ns again.
+
+Fix: bit 6 keeps its drivers and buffer, because it switches first and never holds its
+plate against a step. The PMOS drivers of bits 5 to 0 and their buffers are twice as wide
+(2 um of PMOS a unit), and the decoupling is 0.5 pF a side. The MSB-1 step is still the
+slowest, at 1.73, 1.36 and 1.15 ns at ss_cold, tt and ff_hot (the later of the top plate and
+the difference), which leaves 0.80, 1.62 and 2.08 ns before the next CLKC at 55% duty.
+VREF now sags 83 mV a step at ss_cold. With the steps at the clock's own pace the
+difference is within 0.11 mV (0.015 LSB) of its settled value at every decision at all
+three corners, so nothing builds up over a frame. The cost is about 1.1 uW at tt (0.8 uW
+from vdd for the larger gates, 0.3 uW from VREF, one frame by hand), and the sampler's SFDR
+at ss_cold moved from 81.69 to 81.57 dB. Full scale and the bit weights did not move by more
+than 0.001 Vppd and 0.001 LSB.
 
 Benches
 -------

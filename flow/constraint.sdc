@@ -5,10 +5,14 @@ set clk_period 8.333
 set corner slow
 if {[info exists ::env(FLOW_CORNER)]} { set corner $::env(FLOW_CORNER) }
 
-# Latest DL after CLKC's rise and the capture's window after it, from the placement bench.
-# These are the figures in use while the capture is rebuilt and must follow its results.
-set dl_latest [dict get {slow 1.75 typ 1.05 fast 0.70} $corner]
-set capture_window 0.3
+# Latest DL after CLKC's rise (the MSB 1 LSB above its trip point, placement bench, extracted,
+# ss_cold / tt / ff_hot 1.35 / 0.72 / 0.52 ns, and 0.1 ns for mismatch), and the capture's
+# delay from DL to rdy (detector_alone on the drawn detector, 0.95 / 0.62 / 0.47 ns).
+# The clock below has a 50% duty; at 45% CLKC falls, and DONE comes, 0.42 ns earlier, so that
+# is added to the capture's delay.
+set dl_latest [dict get {slow 1.45 typ 0.82 fast 0.62} $corner]
+set capture_delay [dict get {slow 0.95 typ 0.62 fast 0.47} $corner]
+set duty_allowance 0.42
 
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.1 [get_clocks clk]
@@ -37,7 +41,7 @@ set_load 0.005 [all_outputs]
 # the setup margin. rdy and decision hold until the next clkc rise, which comes after the next
 # DL edge, so a minimum delay of zero is safe for hold.
 set latched [get_ports {rdy decision}]
-set_input_delay -clock DL -max [expr {$dl_latest + $capture_window}] $latched
+set_input_delay -clock DL -max [expr {$dl_latest + $capture_delay + $duty_allowance}] $latched
 set_input_delay -clock DL -min 0.0 $latched
 
 # reset from the bench

@@ -7,7 +7,7 @@ except NameError:
     out = "build/gds/deadline.gds"
 
 # DL driver width in um (NMOS and PMOS alike), the trim of the placement
-DL_WIDTH = 0.3
+DL_WIDTH = 0.35
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"

@@ -12,14 +12,16 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("detector")
-ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL, VIA2, METAL3 = (
-    layout.layer(number, 0) for number in (1, 5, 6, 8, 10, 14, 19, 31, 29, 30))
+ACTIV, GATPOLY, CONT, METAL1, METAL2, PSD, VIA1, NWELL, VIA2, METAL3, VIA3, METAL4 = (
+    layout.layer(number, 0) for number in (1, 5, 6, 8, 10, 14, 19, 31, 29, 30, 49, 50))
 
 # Two rows share the vdd rail: the captures with the ready gates between them
-# below it, and the window, clear, arm and output logic above it, drawn upside
-# down. The upper row is drawn on a channel: NMOS hang from it, PMOS stand on it,
-# gates reach it in poly, strips in Metal3 from a stack at their channel end, and
-# nets run along it on Metal2 levels. The lower row is drawn device by device.
+# below it, and above it, drawn upside down, the two conditions on the captures'
+# centre line with the window, clear and arm logic west of them and the output
+# gates east of them. The upper row is drawn on a channel: NMOS hang from it,
+# PMOS stand on it, gates reach it in poly, strips in Metal3 from a stack at
+# their channel end, and nets run along it on Metal2 levels. The lower row is
+# drawn device by device.
 VSS_TOP = 0.4
 NMOS_BOTTOM = 0.75
 STEP = 0.42
@@ -28,21 +30,29 @@ GAP = 0.3
 SPACE = 0.21
 
 # lower row levels, from the vss rail up
-TAIL_TOP = NMOS_BOTTOM + 0.35
+# w1 runs under the captures' tails, on the level of the window's open contact,
+# which is why the tails stand higher than the other rows' NMOS. dl's contacts
+# sit above the window and clear of the tail contact's Metal3, and sa's line
+# clears dl's pads.
+Y_OPEN = 0.74
+TAIL_BOTTOM = 1.25
+WINDOW_W = 1.0
+TAIL_TOP = TAIL_BOTTOM + WINDOW_W - 0.15
+Y_ST = TAIL_BOTTOM + 0.15
 Y_ARM = TAIL_TOP + 0.4
-Y_WIN = Y_ARM + STEP
-Y_SA = Y_WIN + STEP
+Y_DL = Y_ARM + 0.46
+Y_SA = Y_DL + 0.55
 Y_LG1 = Y_SA + STEP
 N_TOP = Y_LG1 + 0.35 + 1.5
-Y_IN = N_TOP - 0.7
+STEER_W = 0.6
+Y_IN = N_TOP - STEER_W - 0.4
 Y_B = N_TOP + 0.26
 Y_LINE = Y_B + 0.25
 Y_A = Y_LINE + 0.25
 P_BOTTOM = Y_A + 0.26
 P_TOP = P_BOTTOM + 0.81
 Y_LDG = P_TOP + 0.4
-Y_SHIELD = Y_LDG + STEP
-Y_PARM = Y_SHIELD + STEP
+Y_PARM = Y_LDG + STEP
 VDD_BOTTOM = Y_PARM + 0.4
 
 
@@ -157,6 +167,13 @@ def via2(sheet, x, y):
     square(sheet, METAL3, x, y, 0.1, 0.145)
 
 
+def via3(sheet, x, y, metal3=(0.1, 0.145), metal4=(0.145, 0.1)):
+    """Via3 with its Metal3 and Metal4 pads, each given as half sizes."""
+    square(sheet, VIA3, x, y, 0.095, 0.095)
+    square(sheet, METAL3, x, y, *metal3)
+    square(sheet, METAL4, x, y, *metal4)
+
+
 def pad(sheet, x, y, via=False, metal1=True):
     """Gate contact with a Metal1 pad, unless a horizontal Metal1 line covers it, and Via1 when asked."""
     square(sheet, GATPOLY, x, y, 0.15, 0.15)
@@ -237,12 +254,12 @@ capture = layout.create_cell("detector_capture")
 core = Sheet(capture)
 cross = Device(core, "nmos", 1.5, 0.13, -stack_width("nmos", 1.5, 0.13, 2) / 2, top=N_TOP, count=2)
 keeper = Device(core, "pmos", 0.2, 0.13, -stack_width("pmos", 0.2, 0.13, 2) / 2, bottom=P_BOTTOM, count=2)
-tail = Device(core, "nmos", 0.35, 0.13, -stack_width("nmos", 0.35, 0.13, 2) / 2, bottom=NMOS_BOTTOM, count=2)
+tail = Device(core, "nmos", 0.35, 0.13, -stack_width("nmos", 0.35, 0.13, 2) / 2, bottom=TAIL_BOTTOM, count=2)
 vline(core, METAL1, cx(cross.strips[1]), tail.strips[1].top, cross.strips[1].bottom)
 to_vdd(core, keeper.strips[1])
 via2(core, 0.0, Y_ARM)
-via2(core, 0.0, Y_PARM)
 vline(core, METAL3, 0.0, Y_ARM, Y_PARM)
+via3(core, 0.0, Y_PARM)
 
 
 def capture_half(sign):
@@ -251,12 +268,12 @@ def capture_half(sign):
     The set inverter's PMOS and the split gate's PMOS share the node's gate and
     vdd, so they stand one above the other on one poly column."""
     s = Sheet(capture, sign)
-    steer = Device(s, "nmos", 0.3, 0.13, cross.activ.right + SPACE, top=N_TOP)
-    window = Device(s, "nmos", 0.25, 0.13, tail.activ.right + SPACE, bottom=NMOS_BOTTOM)
+    steer = Device(s, "nmos", STEER_W, 0.13, cross.activ.right + SPACE, top=N_TOP)
+    window = Device(s, "nmos", WINDOW_W, 0.13, tail.activ.right + SPACE, bottom=TAIL_BOTTOM, count=2)
     split_n = Device(s, "nmos", 0.2, 0.3, steer.activ.right + SPACE, top=N_TOP)
     inverter_n = Device(s, "nmos", 0.3, 0.3, split_n.activ.right + SPACE, top=N_TOP)
-    load = Device(s, "pmos", 0.35, 0.13, keeper.activ.right + SPACE, bottom=P_BOTTOM)
-    precharge = Device(s, "pmos", 0.8, 0.13, load.activ.right + SPACE, bottom=P_BOTTOM)
+    load = Device(s, "pmos", 0.2, 0.13, keeper.activ.right + SPACE, bottom=P_BOTTOM)
+    precharge = Device(s, "pmos", 0.4, 0.13, load.activ.right + SPACE, bottom=P_BOTTOM)
     x_column = cx(inverter_n.gates[0])
     inverter_p = Device(s, "pmos", 0.2, 0.3, left_for_gate("pmos", 0.2, 0.3, x_column), bottom=P_BOTTOM)
     split_p = Device(s, "pmos", 0.15, 0.3, left_for_gate("pmos", 0.15, 0.3, x_column),
@@ -288,7 +305,6 @@ def capture_half(sign):
     output = (inverter_n.strips[1], inverter_p.strips[1])
     s.rect(METAL1, min(box.left for box in output), N_TOP - 0.1, max(box.right for box in output), P_BOTTOM + 0.1)
     to_vdd(s, inverter_p.strips[0])
-    via12(s, cx(inverter_p.strips[0]), Y_SHIELD)
     to_vss(s, inverter_n.strips[0])
 
     # steering input, to a Metal3 stub over the steering source
@@ -298,14 +314,27 @@ def capture_half(sign):
     via2(s, x_stub, Y_IN)
     vline(s, METAL3, x_stub, Y_IN, VDD_BOTTOM)
 
-    # steering source to its half of the window's tail
-    sa = (steer.strips[1], window.strips[1])
-    s.rect(METAL1, min(box.left for box in sa), window.strips[1].bottom, max(box.right for box in sa), steer.strips[1].top)
-    via12(s, cx(steer.strips[1]), Y_SA)
-    hline(s, METAL2, Y_SA, 0.0, cx(steer.strips[1]) + 0.145)
+    # window's half of the steering tail: vss, st and sa strips from the middle
+    # out, open's gate inside dl's; st and sa join the other half on Metal2
     to_vss(s, window.strips[0])
-    x_win = gate_to(s, window.gates[0], Y_WIN, cx(steer.gates[0]) - 0.16, via=True)
-    hline(s, METAL2, Y_WIN, 0.0, x_win)
+    via12(s, cx(window.strips[1]), Y_ST)
+    hline(s, METAL2, Y_ST, 0.0, cx(window.strips[1]) + 0.145)
+    for strip in (window.strips[2], steer.strips[1]):
+        extend(s, strip, Y_SA)
+        via12(s, cx(strip), Y_SA)
+    hline(s, METAL2, Y_SA, 0.0, cx(window.strips[2]) + 0.145)
+
+    # open's gate runs down to a poly line under the tail; dl's contact stands
+    # above the window, moved off the sa strip, and climbs to dl's Metal4 over
+    # pads of the minimum area turned away from sa
+    gate = window.gates[0]
+    s.rect(GATPOLY, gate.left, Y_OPEN - 0.075, gate.right, gate.bottom)
+    s.rect(GATPOLY, 0.0, Y_OPEN - 0.075, gate.right, Y_OPEN + 0.075)
+    x_dl = gate_to(s, window.gates[1], Y_DL, cx(window.gates[1]) - 0.285, via=True)
+    s.rect(METAL2, x_dl - 0.145, Y_DL - 0.4, x_dl + 0.145, Y_DL + 0.1)
+    square(s, VIA2, x_dl, Y_DL, 0.095, 0.095)
+    s.rect(METAL3, x_dl - 0.145, Y_DL - 0.4, x_dl + 0.145, Y_DL + 0.1)
+    via3(s, x_dl, Y_DL)
 
     # tail gate
     s.rect(GATPOLY, tail.gates[1].left, tail.gates[1].top, tail.gates[1].right, Y_ARM)
@@ -319,7 +348,10 @@ def capture_half(sign):
     gate_to(s, load.gates[0], Y_LDG, cx(load.gates[0]) - 0.16, via=True)
     to_vdd(s, precharge.strips[0])
     x_arm = gate_to(s, precharge.gates[0], Y_PARM, cx(precharge.gates[0]) + 0.16, via=True)
-    hline(s, METAL2, Y_PARM, 0.0, x_arm + 0.145)
+    s.rect(METAL2, x_arm - 0.145, Y_PARM - 0.1, x_arm + 0.145, Y_PARM + 0.4)
+    square(s, VIA2, x_arm, Y_PARM, 0.095, 0.095)
+    via3(s, x_arm, Y_PARM, metal3=(0.145, 0.25))
+    hline(s, METAL4, Y_PARM, 0.0, x_arm + 0.145)
 
     # split gate: parallel PMOS to ldg above, series NMOS through lg1 below; on
     # the a side ldg climbs from the NMOS on Metal2 over the precharge's vdd
@@ -335,13 +367,25 @@ def capture_half(sign):
         square(s, VIA1, cx(strip), strip.top - 0.15, 0.095, 0.095)
         vline(s, METAL2, cx(strip), strip.top - 0.3, Y_LDG)
     else:
-        to_vss(s, split_n.strips[0])
-    return {"in": x_stub, "set": max(box.right for box in output), "win": x_win, "arm": x_arm,
+        # The series NMOS's source reaches vss beside the window's sa strip.
+        strip = split_n.strips[0]
+        x = window.strips[2].right + 0.29
+        y = Y_LG1 + 0.45
+        s.rect(METAL1, strip.left, y - 0.08, strip.right, strip.top)
+        s.rect(METAL1, strip.left, y - 0.08, x + 0.08, y + 0.08)
+        vline(s, METAL1, x, VSS_TOP - 0.01, y + 0.08)
+    return {"in": x_stub, "set": max(box.right for box in output), "dl": x_dl, "arm": x_arm,
             "edge": max(inverter_n.activ.right, inverter_p.activ.right)}
 
 
 CAPTURE = capture_half(1)
 capture_half(-1)
+
+# open's contact, under the tail's drain between its vss strips, onto w1's
+# Metal3 over a Metal2 pad of the minimum area
+pad(core, 0.0, Y_OPEN, via=True)
+core.rect(METAL2, -0.145, Y_OPEN - 0.345, 0.145, Y_OPEN + 0.155)
+via2(core, 0.0, Y_OPEN)
 
 # ready gates between the captures: the rdy nor on setp and setn in the middle,
 # bit_b's inverter on setp to the west and its dummy on setn to the east
@@ -382,17 +426,10 @@ CAPN = pya.DTrans(pya.DTrans.M90, pya.DVector(X_CAP, 0))
 for trans in (CAPP, CAPN):
     top.insert(pya.DCellInstArray(capture.cell_index(), trans))
 
-# set lines into the ready gates, and the window, tail and precharge lines
-# along the row
+# set lines into the ready gates
 for sign in (1, -1):
     half = Sheet(top, sign)
     hline(half, METAL1, Y_LINE, cx(ready_n.gates[1]) - 0.13, X_CAP - CAPTURE["set"] + 0.1)
-hline(lower, METAL2, Y_WIN, -X_CAP - CAPTURE["win"], X_CAP + CAPTURE["win"])
-hline(lower, METAL2, Y_PARM, -X_CAP - CAPTURE["arm"], X_CAP + CAPTURE["arm"])
-
-# A vdd line between ldg and the tail and precharge line, which otherwise run
-# 0.22 um apart along the captures and would kick the loads' gates as arm rises.
-hline(lower, METAL2, Y_SHIELD, -X_CAP - CAPTURE["edge"], X_CAP + CAPTURE["edge"])
 
 
 # upper row
@@ -575,17 +612,20 @@ def to_rail(canvas, stack, *indices):
 # channel plan of the upper row
 # A gate contact or strip end keeps two levels from one within 0.41 um that comes
 # from the other side of the channel.
+# Over the conditions plo and nlo run on levels 4 and 6 with empty levels beside
+# them and no other net along them. cpb and cnb leave the conditions on level 1
+# with no other net beside them, which is why bit and clr sit on levels 4 and 6.
 top_row = Row(1.2, 1.0, {
-    "dlb_link": 1, "w1": 1, "w2": 1, "w3": 1, "stage_in": 1, "stage_out": 1, "rdy": 1, "bit": 1,
-    "out": 2, "dl": 2, "clkc": 2, "cb": 3, "dlb": 3, "clr": 3, "w2_arm": 4, "armb": 4,
-    "win": 5, "rdy_b": 5, "bit_b": 5, "arm": 5, "clrb": 6, "plo": 7, "nlo": 8, "c": None,
+    "dl": 1, "w1": 1, "stage_in": 1, "stage_out": 1, "rdy": 1, "cb": 1, "clkc": 2, "out": 2,
+    "dlb": 3, "armb": 3, "plo": 4, "bit": 4, "rdy_b": 5, "bit_b": 5, "arm": 5, "nlo": 6, "clr": 6,
+    "clrb": 7, "c": None,
 })
 
-# window stage: inverter and its load, drawn once; its input contact sits west of
-# the gate, clear of the output, so that the chain runs on one level
+# window stage: inverter and its load; its input contact sits west of the gate,
+# clear of the output, so that dl and w1 share a level
 stage = layout.create_cell("detector_stage")
 st = Canvas(stage, top_row)
-STAGE = ((0.5, 0.13, 1), (0.5, 0.13, 1))
+STAGE = ((1.2, 0.13, 1), (0.5, 0.13, 1))
 stage_n, stage_p, x = column(st, -column_width(*STAGE) / 2, *STAGE)
 stage_load_n, stage_load_p, x = column(st, x, nmos=(0.25, 0.13, 1), pmos=(0.5, 0.13, 1))
 STAGE_PITCH = x + column_width(*STAGE) / 2
@@ -596,59 +636,111 @@ STAGE_IN = wire(st, "stage_in", Gate(stage_n, 0, jog=-0.4), Gate(stage_p, 0, jog
 STAGE_OUT = cx(stage_n.strips[1])
 STAGE_LOAD = cx(stage_load_n.gates[0])
 
-# condition: low-threshold inverter, the nand with the other side's inverter, and
-# the steering driver; drawn for outp and placed mirrored for outn
+# condition: the nand on the other side's inverter, the low-threshold inverter
+# and the steering driver, drawn for outn east of the centre line and mirrored
+# for outp. The nands meet on the centre line with the other side's inverter on
+# their inner gates, and each inverter's output is on its inner strip, so plo and
+# nlo run past each other only over the two inner gates.
 condition = layout.create_cell("detector_condition")
 co = Canvas(condition, top_row)
-lo_n, lo_p, x = column(co, 0.0, nmos=(1.0, 0.3, 1), pmos=(0.15, 1.0, 1))
-nand_n, nand_p, x = column(co, x, nmos=(0.6, 0.13, 2), pmos=(0.4, 0.13, 2))
-drive_n, drive_p, x = column(co, x, nmos=(0.4, 0.13, 1), pmos=(0.8, 0.13, 1))
+nand_n, nand_p, x = column(co, 0.0, nmos=(0.6, 0.13, 2), pmos=(0.4, 0.13, 2))
+# The inverter's NMOS sits 0.45 um in from its PMOS's inner edge, with its gate
+# within the PMOS gate, so that its output strip keeps clear of the nand's
+# output strip; the two output strips meet on the level of the net.
+LO = ((1.0, 0.3, 1), (0.15, 1.0, 1))
+lo_n = Stack(co, "nmos", *LO[0], x + stack_width("nmos", *LO[0][:2]) / 2 + 0.45)
+lo_p = Stack(co, "pmos", *LO[1], x + stack_width("pmos", *LO[1][:2]) / 2)
+drive_n, drive_p, x = column(co, x + column_width(*LO) + GAP, nmos=(0.4, 0.13, 1), pmos=(0.8, 0.13, 1))
 CONDITION_WIDTH = x - GAP
-for stack, indices in ((lo_n, (0,)), (lo_p, (0,)), (nand_n, (2,)), (nand_p, (0, 2)), (drive_n, (0,)), (drive_p, (0,))):
+for stack, indices in ((nand_n, (0,)), (nand_p, (0, 2)), (lo_n, (1,)), (lo_p, (1,)), (drive_n, (0,)), (drive_p, (0,))):
     to_rail(co, stack, *indices)
-X_OUT = wire(co, "out", Gate(lo_n, 0), Gate(lo_p, 0), Gate(nand_n, 0), Gate(nand_p, 0))[0]
-wire(co, "cb", Strip(nand_n, 0), Strip(nand_p, 1), Gate(drive_n, 0), Gate(drive_p, 0))
+
+
+def poly_column(n_gate, p_gate):
+    """Poly across the channel from an NMOS gate to the PMOS gate above it."""
+    left, right = max(n_gate.left, p_gate.left), min(n_gate.right, p_gate.right)
+    co.rect(GATPOLY, left, n_gate.top, right, p_gate.bottom)
+    return left, right
+
+
+# The input joins the nand's outer gate to the inverter's gate in poly along the
+# NMOS edge of the channel, with one contact for the port, so that no input
+# metal runs beside plo and nlo.
+nand_left, nand_right = poly_column(nand_n.gates[1], nand_p.gates[1])
+lo_right = poly_column(lo_n.gates[0], lo_p.gates[0])[1]
+co.rect(GATPOLY, nand_left, top_row.n_top + 0.07, lo_right, top_row.n_top + 0.27)
+X_OUT = (nand_left + nand_right) / 2
+pad(co, X_OUT, top_row.level(top_row.plan["out"]))
+wire(co, "cb", Strip(nand_n, 2), Strip(nand_p, 1), Gate(drive_n, 0), Gate(drive_p, 0))
 wire(co, "c", Strip(drive_n, 1), Strip(drive_p, 1))
 
-# upper row, west to east: outp's condition, DL buffer, window stages, window
-# gate, clear and its inverter, rdy and bit gates, arm latch, outn's condition
+# A vdd column over the nand's outer PMOS strip screens the inverter's output
+# from the nand's own output, which drops from the PMOS to level 1 beside it.
+# It stops short of the NMOS output's via on level 1 below it.
+x = cx(nand_p.strips[2])
+y = top_row.p_bottom + 0.15
+co.rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.3)
+via1(co, x, y)
+co.rect(METAL2, x - 0.145, y - 0.15, x + 0.145, y + 0.35)
+via2(co, x, y)
+vline(co, METAL3, x, top_row.level(top_row.plan["cb"]) + 0.355, y)
+
+# The conditions sit on the captures' centre line, each driver's output over its
+# capture's steering input.
+OFFSET = X_CAP - CAPTURE["in"] - cx(drive_p.strips[1])
+assert OFFSET > GAP / 2
+CONDN = pya.DTrans(pya.DVector(OFFSET, 0))
+CONDP = pya.DTrans(pya.DTrans.M90, pya.DVector(-OFFSET, 0))
+CONDITION_EDGE = OFFSET + CONDITION_WIDTH
+
+# upper row: the arm latch, window stage, DL's buffer and clear west of the
+# conditions, the bit and rdy gates and the clear inverter east of them
 Y_MIRROR = VDD_BOTTOM + top_row.vdd_bottom + RAIL
 upper = Canvas(top, top_row, pya.DTrans(pya.DTrans.M0, pya.DVector(0, Y_MIRROR)))
+for trans in (CONDP, CONDN):
+    top.insert(pya.DCellInstArray(condition.cell_index(), upper.trans * trans))
 DLB = ((0.4, 0.13, 1), (0.8, 0.13, 1))
-NOR = ((0.3, 0.13, 2), (0.8, 0.13, 2))
 CLEAR = ((0.4, 0.13, 2), (0.3, 0.13, 2))
 CLEAR_INVERTER = ((0.3, 0.13, 1), (0.6, 0.13, 1))
 OUTPUT = ((0.3, 0.13, 2), (1.0, 0.13, 2))
 ARM = ((1.2, 0.13, 2), (0.8, 0.13, 2))
 ARMB_WIDTH = stack_width("pmos", 0.8, 0.13) + GAP + stack_width("pmos", 0.3, 0.13)
-LOGIC_WIDTH = (sum(column_width(*spec) + GAP for spec in (DLB, NOR, CLEAR, CLEAR_INVERTER, OUTPUT, OUTPUT, ARM))
-               + 3 * STAGE_PITCH + ARMB_WIDTH)
+STAGE_WEST = column_width(*STAGE) / 2
+STAGE_EAST = STAGE_PITCH - STAGE_WEST - GAP
 
-dlb_n, dlb_p, x = column(upper, -LOGIC_WIDTH / 2, *DLB)
-stages = []
-for _ in range(3):
-    stages.append(x + column_width(*STAGE) / 2)
-    top.insert(pya.DCellInstArray(stage.cell_index(), upper.trans * pya.DTrans(pya.DVector(stages[-1], 0))))
-    x += STAGE_PITCH
-win_n, win_p, x = column(upper, x, *NOR)
-clr_n, clr_p, x = column(upper, x, *CLEAR)
-clri_n, clri_p, x = column(upper, x, *CLEAR_INVERTER)
-rdy_n, rdy_p, x = column(upper, x, *OUTPUT)
-bit_n, bit_p, x = column(upper, x, *OUTPUT)
-arm_n, arm_p, x = column(upper, x, *ARM)
 # armb's PMOS differ in width, so they are two islands, each gate joined to its
 # NMOS twin by a jog at the contact
+x = -CONDITION_EDGE - GAP - ARMB_WIDTH
 armb_n = Stack(upper, "nmos", 0.4, 0.13, 2, x + ARMB_WIDTH / 2)
 armb_p1 = Stack(upper, "pmos", 0.8, 0.13, 1, x + stack_width("pmos", 0.8, 0.13) / 2)
 armb_p2 = Stack(upper, "pmos", 0.3, 0.13, 1, x + ARMB_WIDTH - stack_width("pmos", 0.3, 0.13) / 2)
+x -= GAP + column_width(*ARM)
+arm_n, arm_p, _ = column(upper, x, *ARM)
 
-CONDP = pya.DTrans(pya.DVector(-LOGIC_WIDTH / 2 - GAP - CONDITION_WIDTH, 0))
-CONDN = pya.DTrans(pya.DTrans.M90, pya.DVector(LOGIC_WIDTH / 2 + GAP + CONDITION_WIDTH, 0))
-for trans in (CONDP, CONDN):
-    top.insert(pya.DCellInstArray(condition.cell_index(), upper.trans * trans))
+# dl and w1 drop to the captures' tails west of the p side's capture, so the
+# stage stands off the arm latch until its output clears that capture. DL's
+# buffer sits beside the stage's input with its output turned to the clear.
+X_CAPTURES_WEST = -X_CAP - CAPTURE["edge"]
+STAGE_X = min(x - GAP - STAGE_EAST, X_CAPTURES_WEST - 0.5 - STAGE_OUT)
+top.insert(pya.DCellInstArray(stage.cell_index(), upper.trans * pya.DTrans(pya.DVector(STAGE_X, 0))))
+x = STAGE_X - STAGE_WEST - GAP - column_width(*DLB)
+dlb_n, dlb_p, _ = column(upper, x, *DLB)
+x -= GAP + column_width(*CLEAR)
+clr_n, clr_p, _ = column(upper, x, *CLEAR)
+
+# cpb comes down between the arm latch's two gates and cnb at the mirror
+# position, between the bit and rdy gates. The bit gate stands off the
+# conditions by one more gap, so that its output strip keeps clear of cn.
+X_CPB = (arm_p.activ.right + armb_p1.activ.left) / 2
+X_CNB = -X_CPB
+bit_n, bit_p, x = column(upper, CONDITION_EDGE + 2 * GAP, *OUTPUT)
+rdy_n, rdy_p, x = column(upper, max(x, X_CNB + 0.45), *OUTPUT)
+clri_n, clri_p, x = column(upper, x, *CLEAR_INVERTER)
+UPPER_WEST = clr_n.activ.left
+UPPER_EAST = x - GAP
 
 # upper row supplies
-for stack, indices in ((dlb_n, (0,)), (dlb_p, (0,)), (win_n, (1,)), (win_p, (0,)), (clr_n, (2,)), (clr_p, (0, 2)),
+for stack, indices in ((dlb_n, (1,)), (dlb_p, (1,)), (clr_n, (2,)), (clr_p, (0, 2)),
                        (clri_n, (0,)), (clri_p, (0,)), (rdy_n, (1,)), (rdy_p, (0,)), (bit_n, (1,)), (bit_p, (0,)),
                        (arm_n, (2,)), (arm_p, (0, 2)), (armb_n, (2,)), (armb_p1, (0,)), (armb_p2, (1,))):
     to_rail(upper, stack, *indices)
@@ -661,39 +753,39 @@ def pin_of(pin, trans):
 
 
 # Nets that cross to the lower row leave on Metal3 from a strip of their own or
-# one that carries no via: cp, win, arm, rdy_b and bit_b on the middle strip of
-# their gate's PMOS, cpb between the nand's output and cp.
+# one that carries no via: cp, rdy_b and bit_b on the middle strip of their
+# gate's PMOS, arm on its latch's outer vdd strip.
 X_CP = pin_of(Strip(drive_p, 1), CONDP)
-X_CPB = (pin_of(Strip(nand_p, 1), CONDP) + X_CP) / 2
-X_CN, X_CNB = -X_CP, -X_CPB
-X_WIN = cx(win_p.strips[1])
-X_ARM = cx(arm_p.strips[1])
+X_CN = -X_CP
+X_ARM = cx(arm_p.strips[0])
 X_RDY_B = cx(rdy_p.strips[1])
 X_BIT_B = cx(bit_p.strips[1])
 
 # upper row: conditions
-wire(upper, "plo", export(Strip(lo_n, 1), CONDP), export(Strip(lo_p, 1), CONDP),
-     export(Gate(nand_n, 1), CONDN), export(Gate(nand_p, 1), CONDN))
-wire(upper, "nlo", export(Strip(lo_n, 1), CONDN), export(Strip(lo_p, 1), CONDN),
-     export(Gate(nand_n, 1), CONDP), export(Gate(nand_p, 1), CONDP))
-wire(upper, "cb", Line(X_CPB))
-wire(upper, "cb", Line(X_CNB))
+wire(upper, "plo", export(Strip(lo_n, 0), CONDP), export(Strip(lo_p, 0), CONDP),
+     export(Gate(nand_n, 0), CONDN), export(Gate(nand_p, 0), CONDN))
+wire(upper, "nlo", export(Strip(lo_n, 0), CONDN), export(Strip(lo_p, 0), CONDN),
+     export(Gate(nand_n, 0), CONDP), export(Gate(nand_p, 0), CONDP))
+wire(upper, "cb", Line(X_CPB), Reach(pin_of(Gate(drive_p, 0), CONDP)))
+wire(upper, "cb", Line(X_CNB), Reach(pin_of(Gate(drive_p, 0), CONDN)))
 
-# window chain
-X_STAGE_IN = [x + STAGE_IN for x in stages]
-wire(upper, "dlb_link", Strip(dlb_n, 1), Strip(dlb_p, 1), Reach(X_STAGE_IN[0]))
-wire(upper, "w1", Reach(stages[0] + STAGE_LOAD), Reach(X_STAGE_IN[1]))
-wire(upper, "w2", Reach(stages[1] + STAGE_LOAD), Reach(X_STAGE_IN[2]))
-wire(upper, "w3", Reach(stages[2] + STAGE_LOAD), Gate(win_n, 1), Gate(win_p, 1))
-wire(upper, "w2_arm", Line(stages[1] + STAGE_OUT), Gate(arm_n, 0), Gate(arm_p, 0))
-wire(upper, "dlb", Line(cx(dlb_n.strips[1])), Gate(win_n, 0), Gate(win_p, 0), Gate(clr_n, 1), Gate(clr_p, 1))
-X_DL = wire(upper, "dl", Gate(dlb_n, 0), Gate(dlb_p, 0))[0]
-wire(upper, "win", Strip(win_n, 0), Strip(win_n, 2), Strip(win_p, 2), Line(X_WIN))
+# window stage, DL's buffer and the arm latch's w1 gate
+X_STAGE_IN = STAGE_X + STAGE_IN
+X_DL = wire(upper, "dl", Gate(dlb_n, 0), Gate(dlb_p, 0), Reach(X_STAGE_IN))[0]
+wire(upper, "w1", Reach(STAGE_X + STAGE_LOAD), Gate(arm_n, 0), Gate(arm_p, 0))
+wire(upper, "dlb", Strip(dlb_n, 0), Strip(dlb_p, 0), Gate(clr_n, 1), Gate(clr_p, 1))
 
 # clear, its inverter and the arm latch
 X_CLKC = wire(upper, "clkc", Gate(clr_n, 0), Gate(clr_p, 0))[0]
-wire(upper, "clrb", Strip(clr_n, 0), Strip(clr_p, 1), Gate(clri_n, 0), Gate(clri_p, 0),
-     Gate(armb_n, 0, jog=-0.15), Gate(armb_p1, 0, jog=0.15))
+wire(upper, "clrb", Strip(clr_n, 0), Strip(clr_p, 1), Gate(armb_n, 0, jog=-0.15), Gate(armb_p1, 0, jog=0.15))
+
+# clrb reaches its inverter east of the conditions on a Metal3 track over the
+# vss rail, from the clear's NMOS output down and up over the inverter's vss
+# strip, so that nothing runs along the conditions but their own nets.
+X_CLRB = (cx(clr_n.strips[0]), cx(clri_n.strips[0]))
+path(upper, METAL3, [(X_CLRB[0], top_row.n_top - 0.15), (X_CLRB[0], VSS_TOP / 2), (X_CLRB[1], VSS_TOP / 2),
+                     (X_CLRB[1], top_row.level(top_row.plan["clrb"]))])
+wire(upper, "clrb", Line(X_CLRB[1]), Gate(clri_n, 0), Gate(clri_p, 0), Reach(X_CLRB[1] - 0.25))
 wire(upper, "clr", Strip(clri_n, 1), Strip(clri_p, 1), Gate(rdy_n, 1), Gate(rdy_p, 1), Gate(bit_n, 1), Gate(bit_p, 1))
 wire(upper, "arm", Strip(arm_n, 0), Strip(arm_p, 1), Gate(armb_n, 1, jog=0.15), Gate(armb_p2, 0, jog=-0.15), Line(X_ARM))
 wire(upper, "armb", Strip(armb_n, 0), Strip(armb_p1, 1), Strip(armb_p2, 0), Gate(arm_n, 1), Gate(arm_p, 1))
@@ -706,13 +798,12 @@ X_BIT = wire(upper, "bit", Strip(bit_n, 0), Strip(bit_n, 2), Strip(bit_p, 2))[0]
 
 
 # Crossings between the rows run on Metal3, jogging along Metal2 lanes over
-# the vdd rail, so that a jog never meets another net's Metal3. The conditions
-# keep off the lane next to the tail and precharge line, and bit_b leaves the
-# ready gates west of its inverter, clear of win's crossing.
-LANES = [VDD_BOTTOM + 0.12 + STEP * index for index in range(3)]
+# the vdd rail, so that a jog never meets another net's Metal3. cp and cn drop
+# straight onto their captures' stubs, and cpb and cnb jog a short way along the
+# middle lane. rdy_b takes the top lane, bit_b the middle one.
+LANES = [VDD_BOTTOM + 0.22 + STEP * index for index in range(3)]
 X_CAPTURE_IN = (-X_CAP + CAPTURE["in"], -X_CAP - CAPTURE["in"], X_CAP - CAPTURE["in"], X_CAP + CAPTURE["in"])
-X_WIN_LOW = -0.5
-X_BIT_B_LOW = MIDDLE["bit_b"] - 0.6
+assert abs(X_CP - X_CAPTURE_IN[0]) < 1e-6 and abs(X_CN - X_CAPTURE_IN[2]) < 1e-6
 
 
 def cross(x, y_lower, y_upper):
@@ -733,21 +824,39 @@ def jog(lane, x_lower, x_upper, y_lower, y_upper):
 CB_LEVEL = top_row.level(top_row.plan["cb"])
 C_END = top_row.p_bottom + 0.15
 LEVEL_5 = top_row.level(5)
-jog(1, X_CAPTURE_IN[0], X_CP, VDD_BOTTOM, C_END)
-jog(2, X_CAPTURE_IN[1], X_CPB, VDD_BOTTOM, CB_LEVEL)
-jog(1, X_CAPTURE_IN[2], X_CN, VDD_BOTTOM, C_END)
-jog(2, X_CAPTURE_IN[3], X_CNB, VDD_BOTTOM, CB_LEVEL)
-jog(0, X_WIN_LOW, X_WIN, Y_WIN, LEVEL_5)
-via2(lower, X_WIN_LOW, Y_WIN)
-jog(0, X_RDY_B_LOW, X_RDY_B, N_TOP - 0.15, LEVEL_5)
-path(lower, METAL3, [(MIDDLE["bit_b"], N_TOP - 0.3), (MIDDLE["bit_b"], Y_LDG), (X_BIT_B_LOW, Y_LDG)], 0.115)
-jog(2, X_BIT_B_LOW, X_BIT_B, Y_LDG, LEVEL_5)
-cross(X_ARM, Y_PARM, LEVEL_5)
-via2(lower, X_ARM, Y_PARM)
+cross(X_CP, VDD_BOTTOM, C_END)
+jog(1, X_CAPTURE_IN[1], X_CPB, VDD_BOTTOM, CB_LEVEL)
+cross(X_CN, VDD_BOTTOM, C_END)
+jog(1, X_CAPTURE_IN[3], X_CNB, VDD_BOTTOM, CB_LEVEL)
+jog(2, X_RDY_B_LOW, X_RDY_B, N_TOP - 0.15, LEVEL_5)
+jog(1, MIDDLE["bit_b"], X_BIT_B, P_BOTTOM, LEVEL_5)
+
+# arm runs along the captures' precharge contacts on Metal4 and comes down onto
+# the p side's outer one
+X_ARM_LOW = -X_CAP - CAPTURE["arm"]
+cross(X_ARM, Y_PARM, top_row.level(top_row.plan["arm"]))
+lower.rect(METAL3, X_ARM_LOW - 0.145, Y_PARM - 0.25, X_ARM + 0.1, Y_PARM + 0.25)
+hline(lower, METAL4, Y_PARM, X_ARM_LOW, X_CAP + CAPTURE["arm"])
+
+# dl and w1 come down west of the p side's capture and run along the captures'
+# window tails, each on a layer of its own: dl on Metal4 from the stage's input
+# contact to a line over the tails, w1 on Metal3 from the PMOS end of the
+# stage's output to a line under them.
+X_DL_LOW = X_STAGE_IN
+X_W1_LOW = STAGE_X + STAGE_OUT
+assert X_W1_LOW < X_CAPTURES_WEST - 0.45
+level = top_row.level(top_row.plan["dl"])
+square(upper, VIA2, X_DL_LOW, level, 0.095, 0.095)
+via3(upper, X_DL_LOW, level, metal3=(0.1, 0.36), metal4=(0.1, 0.145))
+vline(lower, METAL4, X_DL_LOW, Y_DL, Y_MIRROR - level)
+hline(lower, METAL4, Y_DL, X_DL_LOW - 0.1, X_CAP + CAPTURE["dl"])
+vline(lower, METAL3, X_W1_LOW, Y_OPEN, Y_MIRROR - (top_row.p_bottom + 0.15))
+hline(lower, METAL3, Y_OPEN, X_W1_LOW - 0.1, X_CAP)
 
 # rails, body ties, NWell over both PMOS rows and pSD over each
-LEFT = min(-X_CAP - CAPTURE["edge"], CONDP.disp.x) - 0.1
-RIGHT = max(X_CAP + CAPTURE["edge"], CONDN.disp.x) + 0.1
+# The joints of the vss rails stand clear of the clear's output strip.
+X_JOINTS = (min(X_CAPTURES_WEST, UPPER_WEST) - 0.4, max(X_CAP + CAPTURE["edge"], UPPER_EAST) + 0.36)
+LEFT, RIGHT = X_JOINTS[0] - 0.25, X_JOINTS[1] + 0.25
 Y_TOP = Y_MIRROR
 for y in (0.0, Y_TOP - VSS_TOP):
     ptap = variant("ptap1", w=f"{RIGHT - LEFT:.3f}u", l=f"{VSS_TOP}u")
@@ -761,17 +870,17 @@ well_top = Y_MIRROR - (top_row.p_bottom - 0.31)
 top.shapes(NWELL).insert(pya.DBox(LEFT - 0.21, well_bottom, RIGHT + 0.21, well_top))
 edge = X_CAP + CAPTURE["edge"]
 lower.rect(PSD, -edge - 0.18, P_BOTTOM - 0.3, edge + 0.18, VDD_BOTTOM - 0.1)
-edge = CONDN.disp.x
-upper.rect(PSD, -edge - 0.18, top_row.p_bottom - 0.3, edge + 0.18, top_row.vdd_bottom - 0.1)
+upper.rect(PSD, UPPER_WEST - 0.18, top_row.p_bottom - 0.3, UPPER_EAST + 0.18, top_row.vdd_bottom - 0.1)
 
 # vss rails joined at both ends
-for x in (LEFT + 0.25, RIGHT - 0.25):
+for x in X_JOINTS:
     top.shapes(METAL2).insert(pya.DBox(x - 0.15, 0.05, x + 0.15, Y_TOP - 0.05))
     for y in (VSS_TOP / 2, Y_TOP - VSS_TOP / 2):
         top.shapes(VIA1).insert(pya.DBox(x - 0.095, y - 0.095, x + 0.095, y + 0.095))
 
 
-# ports, with a short Metal2 run where one ends on a single contact or via
+# ports, with a short Metal2 run where one ends on a single contact or via, and
+# outp and outn on the Metal1 of their one contact
 def port(text, canvas, net, x, length=0.0):
     y = canvas.row.level(canvas.row.plan[net])
     if length:
@@ -780,11 +889,12 @@ def port(text, canvas, net, x, length=0.0):
     top.shapes(layout.layer(10, 25)).insert(pya.DText(text, pya.DTrans(point.to_v())))
 
 
-port("outp", upper, "out", (CONDP * pya.DPoint(X_OUT, 0)).x)
-port("outn", upper, "out", (CONDN * pya.DPoint(X_OUT, 0)).x)
-port("dl", upper, "dl", X_DL, -0.7)
-port("clkc", upper, "clkc", X_CLKC, -0.7)
-port("rdy", upper, "rdy", X_RDY, -0.7)
+for text, trans in (("outp", CONDP), ("outn", CONDN)):
+    point = upper.trans * trans * pya.DPoint(X_OUT, top_row.level(top_row.plan["out"]))
+    top.shapes(layout.layer(8, 25)).insert(pya.DText(text, pya.DTrans(point.to_v())))
+port("dl", upper, "dl", (X_DL + X_STAGE_IN) / 2)
+port("clkc", upper, "clkc", X_CLKC, 0.7)
+port("rdy", upper, "rdy", X_RDY, 0.7)
 port("bit", upper, "bit", X_BIT, 0.7)
 for text, y in (("vss", VSS_TOP / 2), ("vdd", VDD_BOTTOM + RAIL / 2)):
     top.shapes(layout.layer(8, 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(RIGHT - 1.0, y))))

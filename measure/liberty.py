@@ -20,7 +20,7 @@ LIBERTY = {"ss": "slow_1p08V_125C", "tt": "typ_1p20V_25C", "ff": "fast_1p32V_m40
 # the flow's clock tree takes it through two levels of buffers to them.
 DONE_PATH = (
     ("sg13g2_inv_1", "Y", "A", "rise", 0.006),
-    ("sg13g2_dlygate4sd2_1", "X", "A", "rise", 0.010),
+    ("sg13g2_dlygate4sd3_1", "X", "A", "rise", 0.010),
     ("sg13g2_buf_4", "X", "A", "rise", 0.020),
     ("sg13g2_buf_4", "X", "A", "rise", 0.040),
 )

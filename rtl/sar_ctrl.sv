@@ -48,7 +48,7 @@ module sar_ctrl #(
     // delays. DONE idles high and rises only after a clkc pulse.
     wire clkc_n, done;
     sg13g2_inv_1 done_invert (.Y(clkc_n), .A(clkc));
-    sg13g2_dlygate4sd2_1 done_delay (.X(done), .A(clkc_n));
+    sg13g2_dlygate4sd3_1 done_delay (.X(done), .A(clkc_n));
 
     // decision register and pointer on DONE, cleared while tracking and in reset
     wire clear_n = rst_n & ~tracking;

@@ -32,14 +32,16 @@ xen_r en clke vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 xen_load vss en vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * chain to DL, an odd number of inversions from start so that DL is low in reset
-* One stage here and the detector's three window stages make the latch-like delay. The
-* detector's boundary lies 5 to 7 latch tau after DL, so the chain that once held seven stages
+* One stage here and the detector's window stage make the latch-like delay. The
+* detector's boundary lies 4 to 7 latch tau after DL, so the chain that once held seven stages
 * here keeps one (three left 0.05 to 0.09 mV resolving at ss_cold on the schematic).
 x1 en s1 vdd vss deadline_stage
 
-* DL driver: its width trims the placement in steps of a few ps.
-xdl_n dl s1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdl_p dl s1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* DL driver: its width trims the placement in steps of a few ps. 0.35 um with the detector's
+* stronger steering: 0.3 um left 0.05 to 0.13 mV resolving by DL at tt, and 0.4 um 1.0 to
+* 1.7 mV at ff_hot (placement, extracted netlists edited to each width).
+xdl_n dl s1 vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xdl_p dl s1 vdd vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
 
 .ends deadline
 

@@ -5,15 +5,14 @@
 xdlb_n dlb dl vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xdlb_p dlb dl vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* window: from dlb's fall to the end of three latch-like stages
-* The stages slow down with the latch over the corners, so the boundary tracks its tau.
-xw1 dlb w1 vdd vss detector_stage
-xw2 w1 w2 vdd vss detector_stage
-xw3 w2 w3 vdd vss detector_stage
-xwin_p1 win1 dlb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xwin_p2 win w3 win1 vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xwin_n1 win dlb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwin_n2 win w3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* window: from DL's rise to the fall of one latch-like stage on DL
+* The stage slows down with the latch over the corners, and the latches' tails come on as it
+* falls, so the boundary stays a fixed number of latch tau after DL at every corner: 4.0 to 4.5
+* drawn and extracted (capture bench, 202, 114 and 78 ps at ss_cold, tt and ff_hot), about 1.5
+* on the schematic with the latch outputs as 80 ps ramps. The
+* window was first three stages from dlb into a NOR, which put the boundary 5 to 7 tau after
+* DL, and each stage's wire moved it by another 40 to 50 ps at ss_cold once drawn.
+xw1 dl w1 vdd vss detector_stage
 
 * clear, low while clkc is high and DL has not come
 xclr_n1 clrb clkc clr1 vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -21,12 +20,11 @@ xclr_n2 clr1 dlb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48
 xclr_p1 clrb clkc vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclr_p2 clrb dlb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* arm: the latches' tails, set as w2 falls, one stage before the window closes, and held
-* until the clear
+* arm: the latches' tails, set as w1 falls and the window closes, and held until the clear
 * Only the clear resets it, so neither clkc's fall nor DL's fall reaches the captures.
-xarm_p1 arm w2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xarm_p1 arm w1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xarm_p2 arm armb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xarm_n1 arm w2 arm1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xarm_n1 arm w1 arm1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xarm_n2 arm1 armb vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xarmb_p1 armb clrb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xarmb_p2 armb arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -57,8 +55,8 @@ xcno_n cn cnb vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u p
 xcno_p cn cnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * one capture a side; its set output rises when its condition held in the window
-xcapp cp cpb win arm setp vdd vss detector_capture
-xcapn cn cnb win arm setn vdd vss detector_capture
+xcapp cp cpb dl w1 arm setp vdd vss detector_capture
+xcapn cn cnb dl w1 arm setn vdd vss detector_capture
 
 * the clear, high while clkc is high and DL has not come
 xclri_n clr clrb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -88,14 +86,20 @@ xbit_p2 bit clr bit1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 
 * capture of one condition: the condition steers a loaded pair while the window is open, and
 * a cross-coupled pair on its own tail regenerates from there and holds until arm falls
-.subckt detector_capture in inb win arm set vdd vss
+.subckt detector_capture in inb dl open arm set vdd vss
 
-* steering pair on the window's tail
+* steering pair on the window's tail, on while DL is high and open has not fallen
 * Both polarities of the condition drive it, so an absent condition pulls b as hard as a
-* present one pulls a, far above the pair's own offset.
-xin_a a in sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xin_b b inb sa vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xin_t sa win vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* present one pulls a. The pair and its tail are twice their first widths, and the loads
+* below weaker: with a 0.3 um pair on a 1 um tail the window moved b by only 10 to 20 mV
+* against 0.35 um loads, so an absent condition set the capture in 7 of 20 mismatch draws at
+* ss_cold (detector alone on the recorded latch edges; a wrong bit with rdy high in the
+* converter). At these widths, with the precharge below, none of 60 at each of ss_cold, tt
+* and ff_hot did (drawn and extracted).
+xin_a a in sa vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xin_b b inb sa vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xin_t1 sa dl st vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xin_t2 st open vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cross pair and tail
 * Minimum-length NMOS: the loads keep the common mode at 0.75 to 0.9 V while the pair
@@ -108,14 +112,18 @@ xtail t arm vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=
 * loads, on until either node is clearly low, then weak cross keepers alone
 * The loads hold the common mode up, so the pair never sits with both nodes near 0.5 V, where
 * at ss and -40 C neither an NMOS nor a PMOS conducts. Off once split, the latch holds
-* with no current until the clear.
-xld_a a ldg vdd vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
-xld_b b ldg vdd vdd sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* with no current until the clear. At 0.2 um they no longer hold the steering back.
+xld_a a ldg vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xld_b b ldg vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xkp_a a b vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xkp_b b a vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-* precharge, wide enough that the clear empties the low node 0.1 ns after arm falls
-xpc_a a arm vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xpc_b b arm vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* precharge, on through the window, where it is what the steering works against
+* At 0.8 um it undid the steering between the window's close and arm's rise, so a condition
+* present through the window was lost in 1 of 60 mismatch draws at ss_cold (detector alone
+* on the recorded latch edges); at 0.4 um none was, and the clear still empties the low node
+* before the next DL.
+xpc_a a arm vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpc_b b arm vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * split gate: ldg = nand(a, b) with a low threshold
 xlg_n1 ldg a lg1 vss sg13_lv_nmos w=0.2u l=0.3u as=0.068p ad=0.068p ps=1.08u pd=1.08u
@@ -135,8 +143,11 @@ xsdb_p unset b vdd vdd sg13_lv_pmos w=0.2u l=0.3u as=0.068p ad=0.068p ps=1.08u p
 .ends detector_capture
 
 * window stage: an inverter loaded like a latch node
+* The NMOS is 2.4 times the PMOS: w1 carries 5.7 fF of wire under the captures' tails once
+* drawn, and the stronger steering holds the boundary later for the same window, so the stage
+* is made fast to keep the residue resolving by DL inside its window (placement, extracted).
 .subckt detector_stage in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn out in vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xp out in vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xloadn vss out vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 xloadp vdd out vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
