@@ -50,7 +50,8 @@ First review
      - Serious
      - The trip point is found first at each corner and temperature, residues of 1 mV,
        100 uV and 10 uV are applied from it, and a fit whose points are off one line fails.
-     - tau bench; tests/test_tau.py (a trip point 100 uV off halves the fit and bends the line).
+     - tau bench; tests/test_tau.py (a trip point 100 uV off halves the fit and bends the
+       line).
    * - R5
      - If reset holds the converter in tracking, the boost capacitors are empty at the first
        tracking phase and a near-full-scale level converts near mid-code. DONE-clocked flops
@@ -128,7 +129,8 @@ Second review
        and codes near each end are about 2 LSB off.
      - Serious
      - A 40 fF unit, chosen before the sampler, drivers and decoupling were sized. In the
-       CDAC's own schematic runs, with 6 fF standing for the comparator's gate, the parasitic was 20 fF
+       CDAC's own schematic runs, with 6 fF standing for the comparator's gate, the parasitic
+       was 20 fF
        and the 5.7 fF terminal capacitor put full scale at 1.804 to 1.806 Vppd at the three
        corners. The comparator's gate came out at 10 to 14 fF, which by the same formula
        moves full scale to about 1.801 Vppd at ff_hot, inside the window (computed, not run).
@@ -241,19 +243,20 @@ placement runs near the resolving residue run again with rdy read around DONE.
        decided 190 ps before DL. The co-simulation's bridges read rdy at vdd/2 and cannot
        show it.
      - Serious
-     - Open. The capture bench measures it: the capture's own time constant is 36, 70 and
-       245 ps at ff_hot, tt and ss_cold, and a register input is in transition in about
-       one conversion in ten. Five attempts at a regenerating capture are recorded in
-       doc/failures.rst; the best, a current-biased latch sampled in a window, reached
-       42 to 55 ps at every corner on the schematic, not yet drawn or placed.
+     - A current-mode latch for each side, steered by the ready condition and its
+       complement in a one-stage window after DL, regenerating on its own tail and held
+       until the next evaluation (R23). doc/failures.rst keeps the attempts.
      - capture bench, rows capture_mtbf and capture_mtbf_mismatch (at least 10^3 years),
-       both listed in signoff/pending.
+       extracted: 10^23.0, 10^6.0 and 10^36.2 years at tt, ss_cold and ff_hot, 10^5.6 to
+       10^6.4 over ten samples at ss_cold (sign-off run of 2ee4876)
    * - R16
      - A decision whose DONE never comes keeps the register's cleared 0 and raises no flag.
      - Minor
-     - Planned with the conversion control as it will be built: the falling edge of clk
-       that ends the cycle loads the default bit and sets forced when DONE is missing.
-     - Logic-bench case with one DONE pulse removed, with that work.
+     - DONE now comes from CLKC's fall in every decision cycle, whatever the analog does,
+       and a decision whose DL never comes leaves rdy low, so the register loads the
+       default bit and sets forced.
+     - logic bench: a missing DL in each of the eight decisions, in a whole frame, and
+       together with a held-low rdy.
    * - R17
      - Reset is released straight into every flop, so a release inside a clk edge's
        recovery window can start the frame counter anywhere.
@@ -302,3 +305,97 @@ placement runs near the resolving residue run again with rdy read around DONE.
        (doc/ci.rst). Tone, convert and the model's block runs are next.
      - doc/ci.rst (CPU time by bench and corner, and the whole CI run); ci-budget in
        signoff/pending.
+
+Review of the capture attempts and the CI cuts
+----------------------------------------------
+
+The capture bench, the five recorded capture attempts, the CI table and a clean-clone CI
+run of 46e5ec1 were read, the convert bench at tt run with four solver settings, and one
+reviewer read a proposed re-timing of the decision cycle. R24 to R28 are that reading's
+findings, each checked against the netlists, the RTL and the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The capture's time is bounded by the timing plan: with the fifth attempt DONE needed
+       about 2.5 ns after DL at ss_cold for 10^3 years, past CLKC's fall, where the plan
+       reset the capture, and the cycle added up to 7.9 to 8.2 ns of 8.33 with the MSB-1
+       step settling in 2.95 ns.
+     - Serious
+     - The capture holds until the next evaluation; sar_ctrl makes DONE from CLKC's fall
+       through an inverter and sg13g2_dlygate4sd3_1; the CDAC's PMOS drivers of bits 5 to 0
+       are twice as wide and the reference decoupling is 0.5 pF a side (MSB-1 step 2.94 to
+       1.73 ns at ss_cold, schematic); the clock's duty cycle is stated as 45 to 55%.
+     - capture bench at 45% duty (capture_mtbf, capture_mtbf_mismatch), dac_settle bench at
+       55% duty (dac_settle_margin, at least 0.5 ns): mean time as in R15; 1.47, 0.57 and 1.98
+       ns to spare at tt, ss_cold and ff_hot (sign-off run of 2ee4876). The DONE delay cell is
+       sg13g2_dlygate4sd3_1 (doc/failures.rst)
+   * - R24
+     - The fifth capture hung at tt (its unready n-side runs still moving 1.5 ns after DONE),
+       and the capture bench fitted only the runs that settled, so a hanging capture could
+       pass.
+     - Serious
+     - A run still moving at the end of its record (0.2 ns after DONE) now counts as a
+       band at least as wide as its distance from the boundary, which fails the row. The
+       new capture is steered by both polarities of the condition, carries equal loads on
+       its two nodes and keeps its loads on until a node is clearly low. Why the fifth
+       attempt hung was not found: its netlist was not kept (doc/failures.rst).
+     - capture bench (hung_runs, printed, and mtbf_log10_years) at every corner and over ten
+       samples at ss_cold: no run still moving at any corner or sample (sign-off run of
+       2ee4876). The same run first showed, on the previous sizing, a capture set by an absent
+       condition under mismatch; the steering was strengthened (doc/failures.rst) and the
+       metastability bench's four samples at tt now give 0 LSB
+   * - R25
+     - A DONE made from CLK fires as tracking ends, when the capture still holds the last
+       frame's LSB, so the MSB's switch line could move before the MSB is decided.
+     - Serious
+     - DONE from CLKC's fall, which exists in decision cycles only; the kit's delay cell gets
+       its Liberty delay in the co-simulation through an SDF at the matching corner.
+     - logic bench: exactly eight DONE edges a frame, none in tracking or the output cycle,
+       every undecided line high at each DONE and the MSB's until its own.
+   * - R26
+     - A boundary 60 to 130 ps after DL is 1.1 to 2.4 tau at ss_cold but 3.2 to 7.0 at
+       ff_hot, so a chain cut that centres the resolving residue at one corner leaves it
+       out of range at another.
+     - Serious
+     - The window is a latch-like stage on DL and the tails come on as it falls, so the
+       boundary sits a fixed number of latch time constants after DL.
+     - capture bench (boundary after DL in latch tau) and placement bench at every corner
+       and sample: 4.8, 4.1 and 3.6 latch tau at tt, ss_cold and ff_hot, 3.8 to 4.7 over ten
+       samples at ss_cold; the resolving residue is still about three times higher at ff_hot
+       than at tt, and three placement rows over samples are open (signoff/pending, placement-
+       margin)
+   * - R27
+     - Rows of the drawn cells describe the old timing (detector_captures, deadline_levels,
+       deadline_events, and the DONE that the placement, capture and model benches read).
+     - Minor
+     - Replaced with rows of equal strength: detector_captures checks rdy and bit low by
+       DL, held through CLKC's and DL's fall until the next CLKC and cleared by it;
+       deadline_events checks DL's one rise, its delay after the preamp output and its
+       reset; the placement bench reads the residue at the logic's DONE and checks the
+       levels held through the register's hold and cleared by the next DL.
+     - detector_alone and deadline_alone at every corner (drawn cells' configurations),
+       placement bench (wrong_levels).
+   * - R28
+     - The mean time depends on the clock's duty cycle: 1% moves DONE by 83 ps, about 0.65
+       decade at ss_cold.
+     - Minor
+     - The duty cycle is a stated requirement, 45 to 55%; the capture is judged at 45% and
+       the DAC at 55%, with the other ends printed.
+     - capture bench (mtbf at 45%, and mtbf_50, mtbf_55 printed), dac_settle bench
+       (margin at 55%, and margin_45, margin_50 printed).
+   * - R29
+     - CI's CPU time is device evaluations, not the solver: runs times simulated time times
+       devices, so a cheaper solver setting saves little.
+     - Minor
+     - Fewer and shorter runs, and solver settings only where a bench's figures are shown
+       not to move; the work is the next item (ci-budget).
+     - doc/ci.rst; ci-budget in signoff/pending.
+

@@ -351,10 +351,11 @@ Fix: its source is held at vdd in tracking.
 DAC settling in the second half-cycle
 -------------------------------------
 
-With DONE made from CLKC's fall, the switch lines move 1.22 ns after that fall at ss_cold
-(``liberty.switch_delay``), and at 55% duty CLKC falls at 4.58 ns. The slowest step must be
-within 0.25 LSB (1.76 mV) of its final value 0.5 ns before the next CLKC, so it gets about
-2.0 ns from the switch line's edge. All figures here are from the dac_settle fixture
+With DONE made from CLKC's fall, the switch lines moved 1.22 ns after that fall at ss_cold
+when this was sized (``liberty.switch_delay`` with sg13g2_dlygate4sd3_1 and no tree buffers;
+1.45 ns with the two tree buffers counted), and at 55% duty CLKC falls at 4.58 ns. The
+slowest step must be within 0.25 LSB (1.76 mV) of its final value 0.5 ns before the next
+CLKC, so it gets about 2.0 ns from the switch line's edge (1.8 ns now). All figures here are from the dac_settle fixture
 (schematic sampler and CDAC, extracted comparator), run by hand while sizing
 (build/dac_helper, not committed) and as ``signoff sim signoff/barmeta.toml dac_settle
 --corner C`` for the result.
@@ -380,7 +381,8 @@ Fix: bit 6 keeps its drivers and buffer, because it switches first and never hol
 plate against a step. The PMOS drivers of bits 5 to 0 and their buffers are twice as wide
 (2 um of PMOS a unit), and the decoupling is 0.5 pF a side. The MSB-1 step is still the
 slowest, at 1.73, 1.36 and 1.15 ns at ss_cold, tt and ff_hot (the later of the top plate and
-the difference), which leaves 0.80, 1.62 and 2.08 ns before the next CLKC at 55% duty.
+the difference), which leaves 0.57, 1.47 and 1.98 ns before the next CLKC at 55% duty with
+DONE through sg13g2_dlygate4sd3_1 and its two tree buffers (sign-off run of 2ee4876).
 VREF now sags 83 mV a step at ss_cold. With the steps at the clock's own pace the
 difference is within 0.11 mV (0.015 LSB) of its settled value at every decision at all
 three corners, so nothing builds up over a frame. The cost is about 1.1 uW at tt (0.8 uW
