@@ -25,6 +25,16 @@ frames untouched), the convert bench (about 40, its 50 ps step kept) and the mod
 block runs at each corner and sample are where the rest must come from. ci-budget stays in
 signoff/pending.
 
+``.ci/run`` on a clean clone of 75a0555 with an empty HOME, under ``/usr/bin/time -v`` on
+eight cores (2026-12-26), took 48.8 minutes and 333 CPU-minutes (19841 s user, 149 s system)
+and exited 0: SIGNOFF OPEN for barmeta (53 of 56 spec items, the three open being placement
+rows over samples that signoff/pending lists, and 3 of 3 faults), SIGNOFF PASS for comparator,
+deadline and detector. A niced ``make placement-stats`` ran beside it, so its wall time reads
+long; its CPU time does not count that sweep. The 41 CPU-minutes over e3932d8's 292 come
+mostly from the capture bench, whose detector is now a pair of regenerating latches with
+their own logic, and from the metastability and convert benches' larger detector. A two-core
+run was not made; at 333 CPU-minutes it needs at least 167 minutes there.
+
 The CI run on record for 64cc6b3 (the project's CI machine) took 2919 s of wall time and
 failed: its drawn detector left the residue resolving by DL at the search's floor at tt and
 the converter 64 LSB off at ss_cold. Its CPU time was not reported. The detector, deadline and

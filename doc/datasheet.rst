@@ -139,7 +139,8 @@ Electrical characteristics
 All figures below come from the whole sign-off run of commit 2ee4876 (``signoff run
 signoff/barmeta.toml`` on its tree, 2026-12-26), unless a row says otherwise. That run ended
 FAIL only on its list of open items: it still held the two capture rows, which it met, and
-not the three placement rows over samples that it missed, as signoff/pending now does. The
+not the three placement rows over samples that it missed, as signoff/pending now does; the
+CI run of 75a0555 gave every figure the same and ended OPEN on those three rows alone. The
 comparator, deadline and detector are their extracted layouts (capacitance) in every bench;
 the sampler and the CDAC are schematics, so a whole-converter figure is from transistors
 with those two blocks on their schematics.
@@ -375,9 +376,13 @@ Capture and the register
 
 The detector's capture is the first stage of a synchroniser whose second is the
 DONE-clocked register. Each side's capture is a current-mode latch: from DL until one
-latch-like stage later, the ready condition and its complement steer a pair into its two
-nodes, held up by PMOS loads, and as the window closes a cross-coupled NMOS pair on its own
-tail takes over. The loads go off once either node is clearly low, and weak cross PMOS hold
+latch-like stage later, the ready condition and its complement steer a pair on a two-device
+tail (one gate on DL, one on the stage's output) into its two nodes, held up by a weak
+precharge and PMOS loads, and as the window closes a cross-coupled NMOS pair on its own tail
+takes over. The steering leaves the pulled node about 60 mV below the other when the tails
+come on at ss_cold (170 mV at its lowest), and in none of 60 mismatch draws at each corner
+did an absent condition set a capture or a present one fail to (the detector alone, drawn
+and extracted, on recorded latch edges; doc/failures.rst). The loads go off once either node is clearly low, and weak cross PMOS hold
 the result with no current until the next evaluation clears it. A latch edge that lands near
 the capture's boundary (the latest edge still captured as ready) leaves the capture near
 balance, and it regenerates with its own time constant tau_c. The capture bench times the
@@ -680,8 +685,8 @@ signoff/pending lists what is still open:
 - ci-budget: CI takes more CPU time than its aim (doc/ci.rst).
 - placement-margin and three placement rows over samples: the residue resolving by DL is
   about three times higher at ff_hot than at tt and ss_cold, so over ten samples a corner it
-  spans 0.06 to 1.15 mV, and three rows have samples below 0.1 mV. The longer sweep
-  (doc/placement_stats.rst) is of the previous detector and was not rerun.
+  spans 0.06 to 1.15 mV, and three rows have samples below 0.1 mV. Over 30 samples a corner
+  (doc/placement_stats.rst) it spans 0.061 to 1.69 mV.
 
 In reset clkc stays high until the next falling edge of clk if reset is asserted while it is
 high, because the clock gate keeps its enable; it is low from that edge on.

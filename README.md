@@ -100,7 +100,10 @@ Figures from the whole sign-off run of commit 2ee4876 (`signoff run signoff/barm
 its tree, 2026-12-26, on eight cores): 53 of 58 spec items met and 3 of 3 planted faults
 caught. The five missed were three placement rows over samples (a few samples at 0.06 to
 0.09 mV, below the 0.1 mV floor), now in signoff/pending, and the two capture rows, met but
-still listed there then. comparator, deadline and detector each end SIGNOFF PASS.
+still listed there then. The CI run of 75a0555 (`.ci/run` on a clean clone with an empty
+HOME, 49 minutes and 333 CPU-minutes on eight cores) gave the same figures and ended SIGNOFF
+OPEN for barmeta (53 of 56, the three placement rows open) and SIGNOFF PASS for comparator,
+deadline and detector.
 
 The metastability rows read forced[7], the MSB decision's own forced bit: at the trip point
 plus 1 LSB the input sits on the 128/129 transition, so the LSB decision is forced and the
