@@ -51,7 +51,8 @@ placement bench and the capture's delay from detector_alone, both on the drawn c
 
 The maximum delay is the latest DL after clkc's rise (1.35, 0.72 and 0.52 ns at ss_cold, tt
 and ff_hot in the placement bench, extracted, each with 0.1 ns for mismatch), the capture's
-delay from DL to rdy (0.95, 0.62 and 0.47 ns, detector_alone on the drawn detector) and
+delay from DL to rdy (0.95, 0.62 and 0.47 ns, detector_alone on the drawn detector before its
+precharge was narrowed; 0.85, 0.56 and 0.41 ns after, so the figures carry that margin) and
 0.42 ns because the clock is constrained at 50% duty while at 45% CLKC falls, and DONE comes,
 that much earlier. DL is counted from clk's rise, so the clock gate's delay to clkc, about
 0.1 ns, is not in the setup margin. Reset is released, and tracking ends, on clock edges in

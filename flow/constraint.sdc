@@ -7,7 +7,8 @@ if {[info exists ::env(FLOW_CORNER)]} { set corner $::env(FLOW_CORNER) }
 
 # Latest DL after CLKC's rise (the MSB 1 LSB above its trip point, placement bench, extracted,
 # ss_cold / tt / ff_hot 1.35 / 0.72 / 0.52 ns, and 0.1 ns for mismatch), and the capture's
-# delay from DL to rdy (detector_alone on the drawn detector, 0.95 / 0.62 / 0.47 ns).
+# delay from DL to rdy (detector_alone on the drawn detector: 0.95 / 0.62 / 0.47 ns as first
+# drawn, 0.85 / 0.56 / 0.41 ns with the final precharge; the larger figures are kept).
 # The clock below has a 50% duty; at 45% CLKC falls, and DONE comes, 0.42 ns earlier, so that
 # is added to the capture's delay.
 set dl_latest [dict get {slow 1.45 typ 0.82 fast 0.62} $corner]

@@ -17,6 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from measure.frames import read_log  # noqa: E402
+from measure.settle import crossing  # noqa: E402
 from measure.wrdata import read_table  # noqa: E402
 
 PERIOD = 100e-9 / 12
@@ -24,15 +25,6 @@ MSB_CYCLE = 7 * PERIOD               # the metastability bench's first decision 
 CORNERS = ("tt", "ss_cold")
 SIGNALS = (("v(clkc)", "CLKC"), ("v(xcore.outp)", "outp"), ("v(xcore.outn)", "outn"), ("v(dl)", "DL"),
            ("v(rdy)", "rdy"), ("v(swp6)", "swp6"))
-
-
-def crossing(times, values, level, start, rising=True):
-    beyond = ((values >= level) if rising else (values <= level)) & (times >= start)
-    if not np.any(beyond):
-        raise ValueError(f"no {'rise' if rising else 'fall'} through {level:.3f} V after {start * 1e9:.2f} ns")
-    index = int(np.argmax(beyond))
-    return float(np.interp(level, *(((values[index - 1], values[index]), (times[index - 1], times[index]))
-                                    if rising else ((values[index], values[index - 1]), (times[index], times[index - 1])))))
 
 
 def boundary(capture_log):
@@ -53,10 +45,10 @@ for column, corner in enumerate(CORNERS):
     _, edges = read_log(run / "frames.log")
     times = table["time"]
     vdd = float(np.max(table["v(clkc)"]))
-    rise = crossing(times, table["v(clkc)"], vdd / 2, MSB_CYCLE - 0.5e-9)
+    rise = crossing(times, table["v(clkc)"], vdd / 2, MSB_CYCLE - 0.5e-9, True)
     after = crossing(times, table["v(clkc)"], vdd / 2, rise + 1e-9, rising=False)
-    next_rise = crossing(times, table["v(clkc)"], vdd / 2, after)
-    dl = crossing(times, table["v(dl)"], vdd / 2, rise)
+    next_rise = crossing(times, table["v(clkc)"], vdd / 2, after, True)
+    dl = crossing(times, table["v(dl)"], vdd / 2, rise, True)
     done = [edge.time_ps * 1e-12 for edge in edges if rise < edge.time_ps * 1e-12 < next_rise]
     if len(done) != 1:
         raise SystemExit(f"{run}: {len(done)} DONE edges in the MSB cycle")

@@ -33,7 +33,7 @@ xen_load vss en vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 
 * chain to DL, an odd number of inversions from start so that DL is low in reset
 * One stage here and the detector's window stage make the latch-like delay. The
-* detector's boundary lies 4 to 7 latch tau after DL, so the chain that once held seven stages
+* detector's boundary lies 3.6 to 4.8 latch tau after DL, so the chain that once held seven stages
 * here keeps one (three left 0.05 to 0.09 mV resolving at ss_cold on the schematic).
 x1 en s1 vdd vss deadline_stage
 

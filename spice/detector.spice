@@ -7,11 +7,10 @@ xdlb_p dlb dl vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u p
 
 * window: from DL's rise to the fall of one latch-like stage on DL
 * The stage slows down with the latch over the corners, and the latches' tails come on as it
-* falls, so the boundary stays a fixed number of latch tau after DL at every corner: 4.0 to 4.5
-* drawn and extracted (capture bench, 202, 114 and 78 ps at ss_cold, tt and ff_hot), about 1.5
-* on the schematic with the latch outputs as 80 ps ramps. The
-* window was first three stages from dlb into a NOR, which put the boundary 5 to 7 tau after
-* DL, and each stage's wire moved it by another 40 to 50 ps at ss_cold once drawn.
+* falls, so the boundary stays 3.6 to 4.8 latch tau after DL over the corners, drawn and
+* extracted (capture bench: 211, 123 and 68 ps at ss_cold, tt and ff_hot). The window was
+* first three stages from dlb into a NOR, which put the boundary 5 to 7 tau after DL, and each
+* stage's wire moved it by another 40 to 50 ps at ss_cold once drawn.
 xw1 dl w1 vdd vss detector_stage
 
 * clear, low while clkc is high and DL has not come
