@@ -5,7 +5,7 @@ The comparator, deadline and detector run first at the MSB's common mode, whose 
 latest and so leaves the capture the least time before DONE: the trip point, the latch's tau
 from two residues, and the latch outputs and DL of a 2 mV decision, with CLKC at the shortest
 duty cycle that the clock may have. DONE is CLKC's fall plus the logic's delay from the kit's
-Liberty at the matching corner. The detector then runs alone on the recorded waveforms with the
+Liberty nearest the corner. The detector then runs alone on the recorded waveforms with the
 latch's edge moved in time: its boundary (the latest edge still captured as ready) is found by
 bisection, and the settling of rdy and bit is timed at 10 ps, 1 ps and 100 fs on both sides of
 it, for a decision of either sign.
@@ -193,7 +193,7 @@ t_fall = crossing(reference, "v(clkc)", half, t_dl, rising=False)
 if reference["v(rdy)"][-1] < half:
     sys.exit(f"a residue of {RESIDUES[0] * 1e3:g} mV is not ready after CLKC's fall")
 
-# DONE and the register's window, from the kit's Liberty at the matching corner
+# DONE and the register's window, from the kit's Liberty nearest the corner
 try:
     done_delay, done_slew = liberty.done_delay(process)
     setup, hold = capture.register_window(liberty.path(process), *REGISTER, slew(reference, "v(rdy)", t_dl) * 1e9, done_slew)

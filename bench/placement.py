@@ -4,7 +4,7 @@ At the first, fourth and last decision's common mode (0.45 V, 55 mV and 2.3 mV) 
 point is interpolated from the latch's early difference in two runs and confirmed by two runs
 on either side of it, then, on each side of it, the smallest residue whose decision is
 captured as ready at DONE. DONE is CLKC's fall at the shortest duty cycle the clock may have,
-plus the logic's delay from the kit's Liberty at the matching corner. Four runs of two cycles
+plus the logic's delay from the kit's Liberty nearest the corner. Four runs of two cycles
 give DL's delay, the levels captured at DONE and held through the register's hold, and rdy
 and bit cleared by the next DL, at 1 LSB and at full scale of either sign.
 """

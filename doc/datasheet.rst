@@ -97,11 +97,13 @@ capture is judged at 45% and the DAC at 55%.
      - 3.75 / 4.17 / 4.58 ns
      - 3.75 / 4.17 / 4.58 ns
      - 3.75 / 4.17 / 4.58 ns
-   * - DONE after CLKC's fall (inverter, delay cell, two tree buffers; kit's Liberty)
+   * - DONE after CLKC's fall (inverter, delay cell, two tree buffers; kit's Liberty, at
+       ss_cold the slow Liberty at 125 C)
      - 0.67 ns
      - 1.06 ns
      - 0.46 ns
-   * - Switch line after CLKC's fall (DONE and the register's clock-to-output)
+   * - Switch line after CLKC's fall (DONE and the register's clock-to-output; at ss_cold
+       the slow Liberty at 125 C)
      - 0.92 ns
      - 1.45 ns
      - 0.61 ns
@@ -413,7 +415,8 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
        latest and so leaves the capture the least time: trip point by bisection, tau from
        the latch edges at 2 mV and 0.25 mV, r_b from the edge shift that reaches the
        boundary. Using it for all eight decisions overstates the rate for the later ones,
-       whose DL comes earlier.
+       whose DL comes earlier. CLKC is an ideal edge here. Driven by the clock gate, as in
+       the converter, DL comes later after CLKC's rise at ss_cold.
    * - tau_c, c, boundary
      - the detector alone, driven by the recorded latch outputs and DL of a 2 mV decision,
        the latch's edge moved in time and its reset after CLKC's fall left in place; side n
@@ -421,14 +424,16 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
        the capture's and the latch's figures are two draws.
    * - t_DONE
      - CLKC's fall at 45% duty, the shortest high phase the clock may have, plus the logic's
-       DONE path from the kit's Liberty at the matching corner (slow_1p08V_125C,
+       DONE path from the kit's Liberty nearest the corner (slow_1p08V_125C,
        typ_1p20V_25C, fast_1p32V_m40C): an inverter, sg13g2_dlygate4sd3_1 and two levels of
-       clock-tree buffers, 1.06, 0.67 and 0.46 ns. The 50% and 55% figures move the window by
-       0.42 and 0.83 ns on the same runs.
+       clock-tree buffers, 1.06, 0.67 and 0.46 ns. The kit has no slow Liberty at -40 C, and
+       DONE's cells are faster there than at 125 C, so at ss_cold DONE comes earlier than
+       this. The 50% and 55% figures move the window by 0.42 and 0.83 ns on the same runs.
    * - t_setup
-     - the kit's Liberty for sg13g2_dfrbp_1 (pin D against CLK) at the matching corner, the
+     - the kit's Liberty for sg13g2_dfrbp_1 (pin D against CLK) nearest the corner, the
        larger of its rise and fall constraint at the measured transition of rdy and DONE's
-       transition from the Liberty.
+       transition from the Liberty. The multiplexer between rdy and the register's D pin is
+       not counted.
 
 .. list-table:: The capture at 45% clock duty, extracted (capture bench); the capture it replaced in the CI run of e3932d8 in the last row
    :header-rows: 1
@@ -473,7 +478,7 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
        capture_mtbf_mismatch)
      - 10^3 years
      - 10^23.0
-     - 10^6.0 (10^5.6 to 10^6.4)
+     - 10^6.0 (10^5.6 to 10^6.4), the capture bench's upper bound
      - 10^36.2
    * - The same at 50% and 55% duty (information)
      -
@@ -485,6 +490,10 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
      - 69 ps; 10^-13.2
      - 245 ps; 10^-13.5
      - 36 ps; 10^-12.8
+
+The ss_cold mean time is the capture bench's upper bound: it takes DONE from the 125 C Liberty
+and CLKC as an ideal edge. With DONE's cells at -40 C and CLKC from the clock gate, the
+ss_cold mean time at 45% duty was seen failing the 10^3-year row.
 
 .. list-table:: Conversion control
    :header-rows: 1

@@ -357,7 +357,8 @@ findings, each checked against the netlists, the RTL and the failure notes.
        frame's LSB, so the MSB's switch line could move before the MSB is decided.
      - Serious
      - DONE from CLKC's fall, which exists in decision cycles only; the kit's delay cell gets
-       its Liberty delay in the co-simulation through an SDF at the matching corner.
+       its Liberty delay in the co-simulation through an SDF from the Liberty nearest the
+       corner.
      - logic bench: exactly eight DONE edges a frame, none in tracking or the output cycle,
        every undecided line high at each DONE and the MSB's until its own.
    * - R26
@@ -398,4 +399,10 @@ findings, each checked against the netlists, the RTL and the failure notes.
      - Fewer and shorter runs, and solver settings only where a bench's figures are shown
        not to move; the work is the next item (ci-budget).
      - doc/ci.rst; ci-budget in signoff/pending.
+   * - R30
+     - At ss_cold the capture bench takes DONE from the 125 C Liberty and CLKC as an ideal
+       edge, so its mean time is an upper bound.
+     - Serious
+     - Stated in the datasheet and README.
+     - datasheet, "Capture and the register".
 

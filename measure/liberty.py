@@ -4,7 +4,8 @@ path from CLKC's fall through DONE to the switch lines.
 DONE is made inside sar_ctrl from CLKC's falling edge: an inverter, the kit's delay cell and two
 levels of clock-tree buffers, then the decision register's clock-to-output drives the switch lines. The
 analog benches place DONE and the switch lines' edges with these figures at the Liberty corner
-that matches their own.
+nearest their own. The kit has no slow Liberty at -40 C: ss_cold takes slow_1p08V_125C, where
+DONE's cells are slower than at -40 C.
 """
 
 import os
@@ -30,7 +31,7 @@ CLOCK_SLEW = 0.1                      # CLKC at the gate's output, ns
 
 
 def path(process):
-    """Liberty file of the kit's standard cells at the corner that matches process."""
+    """Liberty file of the kit's standard cells at the corner nearest process."""
     if process not in LIBERTY:
         raise ValueError(f"no Liberty corner for process {process!r}")
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

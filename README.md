@@ -89,7 +89,7 @@ main ones, from the CI run named there:
 | Comparator noise (.noise estimate, worst common mode) | 1.2 mV rms | 0.31 | 0.24 | 0.35 | extracted |
 | Latch tau at -40 C and 85 C | 60 ps | | 54.4, 45.9 | | extracted |
 | Residue resolving by DL, nominal and 10 samples (three rows open, signoff/pending) | 0.1 to 1.5 mV | 0.08 to 0.32 | 0.06 to 0.47 | 0.41 to 1.15 | extracted |
-| Capture time constant; mean time between register inputs in transition, at 45% duty | 10^3 years | 34.6 ps; 10^23.0 years | 48.5 ps; 10^6.0 years (10^5.6 over 10 samples) | 27.1 ps; 10^36.2 years | extracted |
+| Capture time constant; mean time between register inputs in transition, at 45% duty | 10^3 years | 34.6 ps; 10^23.0 years | 48.5 ps; 10^6.0 years (10^5.6 over 10 samples), the capture bench's upper bound | 27.1 ps; 10^36.2 years | extracted |
 | DAC's MSB-1 step: time to spare before the next CLKC at 55% duty | 0.5 ns | 1.47 | 0.57 | 1.98 | schematic |
 | Sampler SFDR | 60 dB | 90.9 | 81.6 | 92.4 | schematic |
 | Analog supply and reference power | 120 uW | 112.7 | | | transistors |
@@ -104,6 +104,11 @@ still listed there then. The CI run of 75a0555 (`.ci/run` on a clean clone with 
 HOME, 49 minutes and 333 CPU-minutes on eight cores) gave the same figures and ended SIGNOFF
 OPEN for barmeta (53 of 56, the three placement rows open) and SIGNOFF PASS for comparator,
 deadline and detector.
+
+At ss_cold the capture bench takes DONE from the kit's slow Liberty at 125 C and CLKC as an
+ideal edge, so its mean time is an upper bound: with DONE's cells at -40 C and CLKC from the
+clock gate, the ss_cold mean time at 45% duty was seen failing the 10^3-year row (datasheet,
+"Capture and the register").
 
 The metastability rows read forced[7], the MSB decision's own forced bit: at the trip point
 plus 1 LSB the input sits on the 128/129 transition, so the LSB decision is forced and the
