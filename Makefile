@@ -100,7 +100,7 @@ test: venv rtl
 # main job: the whole converter at the typical corner
 sim: venv rtl layout
 	signoff sim signoff/barmeta.toml convert --corner tt
-	cat build/signoff/barmeta.sim.convert/spec/convert/tt/post.log
+	cat build/signoff/barmeta.sim.convert/spec/convert/tt/command.log
 
 # each block's shortest bench at the crossings of the ranges, outside CI; every run's output is
 # kept in build/crossings, failures too, and make fails if any run did

@@ -1,6 +1,6 @@
 barmeta convert: held levels at code centres after a supply ramp
-* Run by hand with signoff sim signoff/barmeta.toml convert --corner tt, which supplies the kit's
-* models, the corner's vdd and vref and the cells.
+* bench/convert.py runs it in a folder beside the co-simulation's files, after the kit's models,
+* the corner's vdd and vref and the cells (signoff sim signoff/barmeta.toml convert --corner tt).
 * Whole converter with the conversion control co-simulated in Icarus. The frame after reset
 * converts a level near full scale (start-up), then one frame for each of the other levels.
 

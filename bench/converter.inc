@@ -27,15 +27,16 @@ actrl [dclk drst drdy dbit]
 + dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dvalid dflag
 + dforced7 dforced6 dforced5 dforced4 dforced3 dforced2 dforced1 dforced0] control
 
-* DONE's delays from the Liberty corner that matches the supply
+* DONE's delays from the Liberty corner nearest the supply
 * These are .cmodel lines, which numparam leaves as written. In a .model line it takes the '='
-* of the plusarg for an expression and the deck stops.
+* of the plusarg for an expression and the deck stops. ngspice lowercases the line, quotes and
+* all, so the files are named relative to the run folder, where measure/ngspice.py links them.
 .if (vdd < 1.14)
-.cmodel control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp" "+sdf=$ROOT/build/rtl/sar_ctrl_slow.sdf"] delay=150p
+.cmodel control d_cosim simulation="ivlng" sim_args=["./control.vvp" "+sdf=./sar_ctrl_slow.sdf"] delay=150p
 .elseif (vdd < 1.26)
-.cmodel control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp" "+sdf=$ROOT/build/rtl/sar_ctrl_typ.sdf"] delay=150p
+.cmodel control d_cosim simulation="ivlng" sim_args=["./control.vvp" "+sdf=./sar_ctrl_typ.sdf"] delay=150p
 .else
-.cmodel control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/frame_log.vvp" "+sdf=$ROOT/build/rtl/sar_ctrl_fast.sdf"] delay=150p
+.cmodel control d_cosim simulation="ivlng" sim_args=["./control.vvp" "+sdf=./sar_ctrl_fast.sdf"] delay=150p
 .endif
 
 adac [dtrk dclkc dswp6 dswp5 dswp4 dswp3 dswp2 dswp1 dswp0 dswn6 dswn5 dswn4 dswn3 dswn2 dswn1 dswn0 dvalid]

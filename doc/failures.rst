@@ -452,6 +452,14 @@ one line print tau_ps as nan, so the row is missed as not measured, and the faul
 Fix: every search that needs the logic (the metastability bench) runs each step as its own
 ngspice process.
 
+**Every co-simulated bench failed from a folder with capitals.** A clean-clone CI run from
+mktemp's /tmp/tmp.sTnBmFQsgb ended its barmeta spec in ERROR: convert, metastability, tone and
+the power row could not open frame_log.vvp. The converter fixture named the Icarus build and
+the DONE SDF by absolute path, and ngspice lowercases the whole d_cosim line, quotes included.
+Fix: the fixture names ./control.vvp and ./sar_ctrl_*.sdf, linked into each run folder by
+measure/ngspice.py, and the convert bench runs as a command bench so that its folder gets the
+links too.
+
 Model and its views
 -------------------
 

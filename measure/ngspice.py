@@ -28,20 +28,28 @@ def figures(log):
     return [(name, float(value)) for name, value in FIGURE.findall(log)]
 
 
+# The co-simulation's files, linked into each run folder under these lowercase names:
+# ngspice lowercases the d_cosim line, so a path through a folder with capitals would not open.
+COSIM_FILES = {"control.vvp": "build/rtl/frame_log.vvp"} | {
+    f"sar_ctrl_{corner}.sdf": f"build/rtl/sar_ctrl_{corner}.sdf" for corner in ("slow", "typ", "fast")
+}
+
+
 def converter_folder(folder, root):
-    """A run folder for a deck that includes bench/converter.inc: the fixture with its paths
-    made absolute, and the conversion control's Icarus build linked beside it."""
+    """A run folder for a deck that includes bench/converter.inc: the fixture with the core's
+    path made absolute, and the conversion control's Icarus build and SDF files linked beside it."""
     folder = Path(folder)
     root = Path(root)
     folder.mkdir(exist_ok=True)
     (folder / "frames.log").unlink(missing_ok=True)
-    (folder / "control.vvp").unlink(missing_ok=True)
-    (folder / "control.vvp").symlink_to(root / "build/rtl/frame_log.vvp")
     fixture = (root / "bench/converter.inc").read_text()
-    for old, new in (("$ROOT/build/rtl/frame_log.vvp", "./control.vvp"), ("../spice/barmeta_core.spice", str(root / "spice/barmeta_core.spice"))):
-        if old not in fixture:
-            raise ValueError(f"bench/converter.inc no longer names {old}, so the bench can't place its runs")
-        fixture = fixture.replace(old, new)
-    fixture = fixture.replace("$ROOT", str(root))
-    (folder / "converter.inc").write_text(fixture)
+    for name, target in COSIM_FILES.items():
+        if f"./{name}" not in fixture:
+            raise ValueError(f"bench/converter.inc no longer names ./{name}, so the bench can't place its runs")
+        (folder / name).unlink(missing_ok=True)
+        (folder / name).symlink_to(root / target)
+    core = "../spice/barmeta_core.spice"
+    if core not in fixture:
+        raise ValueError(f"bench/converter.inc no longer names {core}, so the bench can't place its runs")
+    (folder / "converter.inc").write_text(fixture.replace(core, str(root / "spice/barmeta_core.spice")))
     return folder

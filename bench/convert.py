@@ -1,4 +1,9 @@
-"""Codes of the convert bench against the held levels."""
+"""Convert bench: held levels at code centres after a supply ramp, on the whole converter.
+
+The deck bench/convert.sp runs in the run folder beside the co-simulation's files
+(measure.ngspice.converter_folder) with the corner's header and cells. Figures: the analog power
+and the comparator's bias error that the deck prints, then the codes against the held levels.
+"""
 
 import os
 import sys
@@ -7,10 +12,27 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from convert_levels import CODES, level  # noqa: E402
 
+from measure import ngspice  # noqa: E402
 from measure.codes import LSB, code_errors, forced_decisions, forced_residue  # noqa: E402
 from measure.frames import read_log  # noqa: E402
 
-frames, _ = read_log(Path(os.environ["SIGNOFF_DIR"]) / "frames.log")
+ROOT = Path(__file__).resolve().parents[1]
+
+try:
+    folder = ngspice.converter_folder(os.environ["SIGNOFF_DIR"], ROOT)
+except ValueError as error:
+    sys.exit(str(error))
+title, *body = (ROOT / "bench/convert.sp").read_text().splitlines()
+header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+(folder / "run.sp").write_text("\n".join([title, *header, *body]) + "\n")
+try:
+    log = ngspice.run(folder)
+except ngspice.SimulationError as error:
+    sys.exit(str(error))
+for name, value in ngspice.figures(log):
+    print(f"{name} = {value!r}")
+
+frames, _ = read_log(folder / "frames.log")
 if len(frames) != len(CODES):
     sys.exit(f"{len(frames)} frames were converted, {len(CODES)} were expected")
 
