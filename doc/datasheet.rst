@@ -491,9 +491,9 @@ decisions for inputs spread evenly over full scale (decision k sees a residue sp
      - 245 ps; 10^-13.5
      - 36 ps; 10^-12.8
 
-The ss_cold mean time is the capture bench's upper bound: it takes DONE from the 125 C Liberty
-and CLKC as an ideal edge. With DONE's cells at -40 C and CLKC from the clock gate, the
-ss_cold mean time at 45% duty was seen failing the 10^3-year row.
+The ss_cold mean time is an upper bound for the reasons under t_DONE and tau, r_b, DL above:
+with DONE's cells at -40 C and CLKC from the clock gate, the ss_cold mean time at 45% duty
+was seen failing the 10^3-year row.
 
 .. list-table:: Conversion control
    :header-rows: 1
